@@ -1,0 +1,38 @@
+* psrr: supply rejection at 1 kHz, 2 pF on vref (Gotref specification, §6; row psrr)
+* Whole circuit at code 13, trim pins strapped through 10 kOhm to the supply (ripple
+* reaches them too). 1 V ac on the supply; psrr_1k_db = -20 log |vref / vdd| at 1 kHz.
+* The operating point must show the core running, else nothing is printed.
+.include spice/gotref_core.spice
+.include spice/gotref.spice
+.include build/logic/gotref_trim.spice
+Vdd vdd 0 dc {vdd} ac 1
+* code 13 = 01101
+Rt4 trim4 0 10k
+Rt3 trim3 vdd 10k
+Rt2 trim2 vdd 10k
+Rt1 trim1 0 10k
+Rt0 trim0 vdd 10k
+xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vref gotref
+CL vref 0 2p
+.control
+set num_threads=1
+op
+let dp = v(xdut.xcore.dp)
+let vr = v(vref)
+set alive = 0
+if dp > 0.03 & vr > 0.3 & vr < 0.5
+  set alive = 1
+end
+ac dec 20 10 1meg
+meas ac g1k find vdb(vref) at=1k
+meas ac g10k find vdb(vref) at=10k
+let psrr = -g1k
+let psrr10 = -g10k
+if $alive = 1
+  echo "psrr_1k_db = $&psrr"
+  echo "psrr_10k_db = $&psrr10"
+else
+  echo "psrr: core not running in the operating point"
+end
+.endc
+.end

@@ -1,0 +1,103 @@
+"""startup: start-up of Gotref from each supply ramp (architecture §4; row startup;
+second review, cases 1 and 4).
+
+The supply, 0 to the corner's vdd in tramp (10 us or 1 ms, the row's parameter),
+powers up three times in one transient: from discharged nodes; after 20 us off; and
+after 2 ms off (each power-off falls in 10 us). The trim pins are strapped through
+10 kOhm to the supply at the best code of this corner (found first, as in the trim
+bench: all 32 taps in one operating point), and vref drives 2 pF.
+For each power-up: its final Vref (mean of the last 10 us of a 300 us hold) must be
+within 0.75 % of 400 mV, else the run fails (a core settled in a wrong state is no
+start-up); settling is the time from the supply crossing 0.9 V to Vref staying within
+1 % of that final value.
+Prints settle_us (the worst of the three) and each power-up's figures.
+"""
+
+import sys
+
+import numpy as np
+
+import gotref_bench as gb
+import gotref_meas as gm
+from trim import op_taps
+
+HOLD = 300e-6
+FALL = 10e-6
+OFFS = (20e-6, 2e-3)
+FINAL_WINDOW = 10e-6
+V_CROSS = 0.9
+
+
+def seconds(text):
+    units = {"u": 1e-6, "m": 1e-3, "n": 1e-9}
+    text = text.strip().lower()
+    if text and text[-1] in units:
+        return float(text[:-1]) * units[text[-1]]
+    return float(text)
+
+
+def supply(vdd, tramp):
+    """PWL points and the start of each power-up."""
+    pts, starts, t = [(0.0, 0.0)], [0.0], 0.0
+    t += tramp
+    pts.append((t, vdd))
+    for off in OFFS:
+        t += HOLD
+        pts.append((t, vdd))
+        t += FALL
+        pts.append((t, 0.0))
+        t += off
+        pts.append((t, 0.0))
+        starts.append(t)
+        t += tramp
+        pts.append((t, vdd))
+    t += HOLD
+    pts.append((t, vdd))
+    return pts, starts, t
+
+
+def main():
+    c = gb.Corner()
+    tramp = seconds(c.param("tramp"))
+    code = gm.best_code(op_taps(c))
+    pts, starts, stop = supply(c.vdd, tramp)
+    pwl = " ".join(f"{t:.9g} {v:g}" for t, v in pts)
+    body = f"""Vdd vdd 0 pwl({pwl})
+{gb.trim_ties(code)}
+{gb.dut()}
+CL vref 0 2p
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+tran 0.5u {stop:.9g}
+wrdata startup.txt v(vref) v(vdd)
+.endc
+"""
+    gb.simulate("startup", gb.deck(f"startup: tramp {tramp:g} s, code {code}", body, c), c)
+    t, vref, vdd = gm.read_wrdata_vectors(c.dir / "startup.txt", 2)
+    level = min(V_CROSS, c.vdd) - 1e-4
+    worst = 0.0
+    names = ("first", "short_off", "long_off")
+    for name, t0 in zip(names, starts):
+        t_end = t0 + tramp + HOLD
+        win = (t >= t0) & (t <= t_end + 1e-12)
+        tw, vw, sw = t[win], vref[win], vdd[win]
+        t_cross = gm.crossing_time(tw, sw, level, rising=True)
+        last = vw[tw >= t_end - FINAL_WINDOW]
+        if last.size < 3:
+            raise gm.BadDataError(f"{name}: too few points in the final window")
+        final = float(last.mean())
+        gm.require_within(final, gm.VREF_TARGET_V, 0.75, f"{name} power-up, final vref")
+        settle = gm.settle_time(tw, vw, t_cross, final, 0.01)
+        worst = max(worst, settle)
+        print(f"settle_{name}_us = {settle * 1e6:.3f}")
+        print(f"final_{name}_mv = {final * 1e3:.3f}")
+    print(f"code = {code}")
+    print(f"settle_us = {worst * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except gm.MeasureError as e:
+        sys.exit(f"startup: {e}")

@@ -1,0 +1,97 @@
+"""trim: the trim search of Gotref (architecture §4; rows function_tt, function,
+trimmed_accuracy, untrimmed_spread).
+
+1. One operating point of the whole circuit at the corner's supply and temperature
+   reads all 32 taps of the output resistor; the best code is the tap nearest 400 mV.
+2. A transient of the whole circuit confirms it: the supply ramps up in 10 us with the
+   trim pins at code 0; at 300 us (past the 200 us start-up allowance) the pins, driven
+   by sources through 1 kOhm with 50 ns edges, move to the best code; Vref is averaged
+   over 480-500 us into 2 pF.
+   A run whose transient Vref does not agree with the tap (a dead or wrong operating
+   point) fails.
+Prints: code, vref_untrimmed_mv (tap 13), tapK_mv, vref_mv and err_pct (from the
+transient).
+"""
+
+import sys
+
+import numpy as np
+
+import gotref_bench as gb
+import gotref_meas as gm
+
+T_SWITCH = 300e-6
+T_STOP = 500e-6
+AGREE_V = 1e-3          # transient against operating point
+
+
+def op_taps(c):
+    probes = gb.tap_probes() + ["v(xdut.xcore.dp)", "v(vref)"]
+    body = f"""Vdd vdd 0 {c.vdd}
+{gb.trim_ties(gb.CODE_NOMINAL)}
+{gb.dut()}
+CL vref 0 2p
+.control
+set num_threads=1
+op
+""" + "".join(f"print {p}\n" for p in probes) + ".endc\n"
+    log = gb.simulate("trim_op", gb.deck("trim: all taps in one operating point", body, c), c)
+    vals = gm.require(gm.read_prints(log), probes)
+    if vals["v(xdut.xcore.dp)"] < 0.03:
+        raise gm.SpecError(f"core not running in the operating point: dp = {vals['v(xdut.xcore.dp)']:.4f} V")
+    return np.array([vals[p] for p in gb.tap_probes()])
+
+
+def pin_source(bit, level, vdd):
+    """A PWL source: 0 until T_SWITCH, then level * vdd with a 50 ns edge."""
+    hi = vdd if level else 0.0
+    return (f"Vpin{bit} pin{bit} 0 pwl(0 0 {T_SWITCH:g} 0 {T_SWITCH + 50e-9:g} {hi:g})\n"
+            f"Rpin{bit} pin{bit} trim{bit} 1k")
+
+
+def tran(c, code, taps):
+    bits = gb.code_bits(code)
+    pins = "\n".join(pin_source(b, bits[b], c.vdd) for b in range(gb.TRIM_BITS))
+    body = f"""Vdd vdd 0 pwl(0 0 10u {c.vdd})
+{pins}
+{gb.dut()}
+CL vref 0 2p
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+tran 0.1u {T_STOP:g}
+wrdata trim_tran.txt v(vref)
+.endc
+"""
+    gb.simulate("trim_tran", gb.deck(f"trim: transient at code {code}", body, c), c)
+    t, v = gm.read_wrdata(c.dir / "trim_tran.txt", ncols=2)
+    before = v[(t > T_SWITCH - 20e-6) & (t < T_SWITCH)]
+    after = v[(t > T_STOP - 20e-6)]
+    if len(before) < 5 or len(after) < 5:
+        raise gm.BadDataError("transient record too short")
+    v0, vf = float(before.mean()), float(after.mean())
+    if abs(v0 - taps[0]) > AGREE_V:
+        raise gm.SpecError(f"at code 0 the transient gives {v0 * 1e3:.2f} mV, tap 0 is {taps[0] * 1e3:.2f} mV")
+    if abs(vf - taps[code]) > AGREE_V:
+        raise gm.SpecError(f"at code {code} the transient gives {vf * 1e3:.2f} mV, tap is {taps[code] * 1e3:.2f} mV")
+    return vf
+
+
+def main():
+    c = gb.Corner()
+    taps = op_taps(c)
+    code = gm.best_code(taps)
+    vref = tran(c, code, taps)
+    for k, v in enumerate(taps):
+        print(f"tap{k}_mv = {v * 1e3:.3f}")
+    print(f"code = {code}")
+    print(f"vref_untrimmed_mv = {taps[gb.CODE_NOMINAL] * 1e3:.3f}")
+    print(f"vref_mv = {vref * 1e3:.3f}")
+    print(f"err_pct = {gm.err_pct(vref):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except gm.MeasureError as e:
+        sys.exit(f"trim: {e}")

@@ -1,0 +1,122 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {gotref_amp: two-stage Miller amplifier of Gotref (architecture §2; review R8, R9).
+First stage: PMOS input pair M1, M2 in weak inversion (n-well tied to the common
+source ib, which is fed by the mirror's tail copy), NMOS mirror load M3, M4.
+Second stage: NMOS M6 sinks from a composite PMOS diode M7 (the vg master)
+that holds vg referenced to vdd, so supply ripple stays off every V_SG (R9).
+C1 is the Miller capacitor from o1 to out, with RZ in series (nulling resistor).
+In the core: inp = dn, inn = dp (negative feedback through the PTAT pair).
+Stacks at the slow corner (ss, 0.9 V, -40 C; schematic op):
+  vdd 0.900 - tail copy (mirror) - ib 0.471 - M1/M2 - n1 0.292 / o1 0.289 - M3/M4 - vss
+  inputs at 0.077 V: V_SG(in) 0.394 V, tail copy V_SD 0.43 V
+  vdd 0.900 - M7A - p7 - M7B - out (vg) 0.479 - M6 - vss
+Junction areas: the kit's subcircuits compute as, ad, ps, pd from w and ng.} -700 -380 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -700 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -700 80 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -700 120 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -700 160 0 0 {name=p5 lab=out}
+C {devices/iopin.sym} -700 200 0 0 {name=p6 lab=ib}
+T {input pair: wide and long (64 squares of 4 um) for offset sigma near 0.5 mV
+(1 mV moves I_P by 1.9 %); weak inversion at 78 nA each} 500 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=16u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 -30 20 -60 {}
+N 20 30 20 60 {}
+N -20 0 -60 0 {}
+N 20 0 100 0 {}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=p7 lab=ib}
+C {devices/lab_pin.sym} 20 60 0 1 {name=p8 lab=n1}
+C {devices/lab_pin.sym} -60 0 0 0 {name=p9 lab=inp}
+C {devices/lab_pin.sym} 100 0 0 1 {name=p10 lab=ib}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 w=16u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 320 -30 320 -60 {}
+N 320 30 320 60 {}
+N 280 0 240 0 {}
+N 320 0 400 0 {}
+C {devices/lab_pin.sym} 320 -60 0 1 {name=p11 lab=ib}
+C {devices/lab_pin.sym} 320 60 0 1 {name=p12 lab=o1}
+C {devices/lab_pin.sym} 240 0 0 0 {name=p13 lab=inn}
+C {devices/lab_pin.sym} 400 0 0 1 {name=p14 lab=ib}
+T {mirror load: long L (8 um) for matching and output resistance; V_GS 0.23 V at tt} 500 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M3 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 220 20 190 {}
+N 20 280 20 310 {}
+N -20 250 -60 250 {}
+N 20 250 100 250 {}
+C {devices/lab_pin.sym} 20 190 0 1 {name=p15 lab=n1}
+C {devices/lab_pin.sym} 20 310 0 1 {name=p16 lab=vss}
+C {devices/lab_pin.sym} -60 250 0 0 {name=p17 lab=n1}
+C {devices/lab_pin.sym} 100 250 0 1 {name=p18 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=M4 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 320 220 320 190 {}
+N 320 280 320 310 {}
+N 280 250 240 250 {}
+N 320 250 400 250 {}
+C {devices/lab_pin.sym} 320 190 0 1 {name=p19 lab=o1}
+C {devices/lab_pin.sym} 320 310 0 1 {name=p20 lab=vss}
+C {devices/lab_pin.sym} 240 250 0 0 {name=p21 lab=n1}
+C {devices/lab_pin.sym} 400 250 0 1 {name=p22 lab=vss}
+T {second stage: the same size as M3, M4, so at equal current density o1 = n1
+(no systematic offset) when M6 carries one half-tail (I_P)} 500 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M6 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 470 20 440 {}
+N 20 530 20 560 {}
+N -20 500 -60 500 {}
+N 20 500 100 500 {}
+C {devices/lab_pin.sym} 20 440 0 1 {name=p23 lab=out}
+C {devices/lab_pin.sym} 20 560 0 1 {name=p24 lab=vss}
+C {devices/lab_pin.sym} -60 500 0 0 {name=p25 lab=o1}
+C {devices/lab_pin.sym} 100 500 0 1 {name=p26 lab=vss}
+T {vg master: the composite unit, diode-connected, vdd-referenced (R2, R9)} 500 730 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=M7A w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 720 20 690 {}
+N 20 780 20 810 {}
+N 20 810 20 840 {}
+N -20 750 -60 750 {}
+N 20 750 100 750 {}
+C {devices/lab_pin.sym} 20 690 0 1 {name=p27 lab=vdd}
+C {devices/lab_pin.sym} 20 810 0 1 {name=p28 lab=p7}
+C {devices/lab_pin.sym} -60 750 0 0 {name=p29 lab=out}
+C {devices/lab_pin.sym} 100 750 0 1 {name=p30 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 870 0 0 {name=M7B w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 900 20 930 {}
+N -20 870 -60 870 {}
+N 20 870 100 870 {}
+C {devices/lab_pin.sym} 20 930 0 1 {name=p31 lab=out}
+C {devices/lab_pin.sym} -60 870 0 0 {name=p32 lab=out}
+C {devices/lab_pin.sym} 100 870 0 1 {name=p33 lab=vdd}
+T {Miller capacitor 40 x 40 um (2.4 pF): dominant pole at o1; also holds vg while
+the start-up releases it. RZ 310 kOhm (1200 squares), above 1/gm6 (210 kOhm at tt),
+moves the Miller zero from the right half-plane (310 kHz) into the left:
+loop phase margin 4 deg without it, 65 deg with it at tt} 500 1130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 20 1150 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+N 20 1120 20 1090 {}
+N 20 1180 20 1210 {}
+C {devices/lab_pin.sym} 20 1090 0 1 {name=p34 lab=o1}
+C {devices/lab_pin.sym} 20 1210 0 1 {name=p35 lab=oz}
+C {sg13g2_pr/rppd.sym} 220 1150 0 0 {name=RZ w=0.5u l=600u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 220 1120 220 1090 {}
+N 220 1180 220 1210 {}
+C {devices/lab_pin.sym} 220 1090 0 1 {name=p42 lab=oz}
+C {devices/lab_pin.sym} 220 1210 0 1 {name=p43 lab=out}
+T {estimated wire loads} 500 1380 0 0 0.25 0.25 {}
+C {devices/capa.sym} 20 1400 0 0 {name=CW1 value=5f m=1}
+N 20 1370 20 1340 {}
+N 20 1430 20 1460 {}
+C {devices/lab_pin.sym} 20 1340 0 1 {name=p36 lab=n1}
+C {devices/lab_pin.sym} 20 1460 0 1 {name=p37 lab=vss}
+C {devices/capa.sym} 140 1400 0 0 {name=CW2 value=5f m=1}
+N 140 1370 140 1340 {}
+N 140 1430 140 1460 {}
+C {devices/lab_pin.sym} 140 1340 0 1 {name=p38 lab=o1}
+C {devices/lab_pin.sym} 140 1460 0 1 {name=p39 lab=vss}
+C {devices/capa.sym} 260 1400 0 0 {name=CW3 value=10f m=1}
+N 260 1370 260 1340 {}
+N 260 1430 260 1460 {}
+C {devices/lab_pin.sym} 260 1340 0 1 {name=p40 lab=ib}
+C {devices/lab_pin.sym} 260 1460 0 1 {name=p41 lab=vss}

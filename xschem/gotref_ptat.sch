@@ -1,0 +1,93 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {gotref_ptat: PTAT pair of Gotref (architecture §1, §2; design review R2, R3, R8).
+MP1 (1 unit) and MP2 (8 units) share one n-well at vdd and a common gate vg;
+R1 sits under MP2's source, so I_P = V_T*ln(8)/R1 (bulk-referenced, no n).
+Equal loads RLP, RLN turn the two branch currents into dp, dn; the amplifier
+forces dp = dn. Unit = composite (self-cascode) PMOS: XA 4u/2u at the source
+side, XB 16u/0.5u ng=4 at the drain side, common gate (same unit as every copy).
+Stacks at the slow corner (ss, 0.9 V, -40 C; schematic op):
+  vdd 0.900 - MP1A - p1 0.848 - MP1B - dp 0.077 - RLP - vss      (I_P 111 nA)
+  vdd 0.900 - R1 - s2 0.851 - MP2A - p2 0.804 - MP2B - dn 0.077 - RLN - vss
+  vg 0.479 (V_SG 0.42 V); dp, dn <= 0.20 V at slow (R8); 0.143 V at ss 125 C.
+Junction areas: the kit's subcircuits compute as, ad, ps, pd from w and ng.} -700 -320 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -700 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -700 80 0 0 {name=p3 lab=vg}
+C {devices/opin.sym} -700 120 0 0 {name=p4 lab=dp}
+C {devices/opin.sym} -700 160 0 0 {name=p5 lab=dn}
+T {MP1: one composite unit; XA long for matching and output resistance, XB wide and
+short so that it stays in weak inversion and holds XA's drain (self-cascode)} 420 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1A w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 -30 20 -60 {}
+N 20 30 20 60 {}
+N 20 60 20 90 {}
+N -20 0 -60 0 {}
+N 20 0 100 0 {}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=p6 lab=vdd}
+C {devices/lab_pin.sym} 20 60 0 1 {name=p7 lab=p1}
+C {devices/lab_pin.sym} -60 0 0 0 {name=p8 lab=vg}
+C {devices/lab_pin.sym} 100 0 0 1 {name=p9 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MP1B w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 150 20 180 {}
+N -20 120 -60 120 {}
+N 20 120 100 120 {}
+C {devices/lab_pin.sym} 20 180 0 1 {name=p10 lab=dp}
+C {devices/lab_pin.sym} -60 120 0 0 {name=p11 lab=vg}
+C {devices/lab_pin.sym} 100 120 0 1 {name=p12 lab=vdd}
+T {MP2: eight units in the same well (ratio 8 sets ln8 in I_P = V_T*ln8/R1)} 420 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2A w=4u l=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+N 20 370 20 340 {}
+N 20 430 20 460 {}
+N 20 460 20 490 {}
+N -20 400 -60 400 {}
+N 20 400 100 400 {}
+C {devices/lab_pin.sym} 20 340 0 1 {name=p13 lab=s2}
+C {devices/lab_pin.sym} 20 460 0 1 {name=p14 lab=p2}
+C {devices/lab_pin.sym} -60 400 0 0 {name=p15 lab=vg}
+C {devices/lab_pin.sym} 100 400 0 1 {name=p16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP2B w=16u l=0.5u ng=4 m=8 model=sg13_lv_pmos spiceprefix=X}
+N 20 550 20 580 {}
+N -20 520 -60 520 {}
+N 20 520 100 520 {}
+C {devices/lab_pin.sym} 20 580 0 1 {name=p17 lab=dn}
+C {devices/lab_pin.sym} -60 520 0 0 {name=p18 lab=vg}
+C {devices/lab_pin.sym} 100 520 0 1 {name=p19 lab=vdd}
+T {R1: V_T*ln8 / 155 nA ~ 350 kOhm ideal; 410 kOhm drawn (1577 squares) because
+body and short-channel terms of the pair add to V_T*ln8; gives I_P 157 nA at tt 27 C} 420 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 800 0 0 {name=R1 w=0.5u l=788.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 20 770 20 740 {}
+N 20 830 20 860 {}
+C {devices/lab_pin.sym} 20 740 0 1 {name=p20 lab=vdd}
+C {devices/lab_pin.sym} 20 860 0 1 {name=p21 lab=s2}
+T {loads: 645 kOhm puts dp = dn at 0.10 V at tt and 0.077 V at slow, -40 C (R8)} 420 1030 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 1050 0 0 {name=RLP w=0.5u l=1240.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 20 1020 20 990 {}
+N 20 1080 20 1110 {}
+C {devices/lab_pin.sym} 20 990 0 1 {name=p22 lab=dp}
+C {devices/lab_pin.sym} 20 1110 0 1 {name=p23 lab=vss}
+C {sg13g2_pr/rppd.sym} 220 1050 0 0 {name=RLN w=0.5u l=1240.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 220 1020 220 990 {}
+N 220 1080 220 1110 {}
+C {devices/lab_pin.sym} 220 990 0 1 {name=p24 lab=dn}
+C {devices/lab_pin.sym} 220 1110 0 1 {name=p25 lab=vss}
+T {estimated wire loads} 420 1280 0 0 0.25 0.25 {}
+C {devices/capa.sym} 20 1300 0 0 {name=CW1 value=5f m=1}
+N 20 1270 20 1240 {}
+N 20 1330 20 1360 {}
+C {devices/lab_pin.sym} 20 1240 0 1 {name=p26 lab=dp}
+C {devices/lab_pin.sym} 20 1360 0 1 {name=p27 lab=vss}
+C {devices/capa.sym} 140 1300 0 0 {name=CW2 value=5f m=1}
+N 140 1270 140 1240 {}
+N 140 1330 140 1360 {}
+C {devices/lab_pin.sym} 140 1240 0 1 {name=p28 lab=dn}
+C {devices/lab_pin.sym} 140 1360 0 1 {name=p29 lab=vss}
+C {devices/capa.sym} 260 1300 0 0 {name=CW3 value=5f m=1}
+N 260 1270 260 1240 {}
+N 260 1330 260 1360 {}
+C {devices/lab_pin.sym} 260 1240 0 1 {name=p30 lab=s2}
+C {devices/lab_pin.sym} 260 1360 0 1 {name=p31 lab=vss}

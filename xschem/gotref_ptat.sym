@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 80 -50 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -50 {}
+L 4 -100 -30 -80 -30 {}
+L 4 -100 30 -80 30 {}
+L 4 -100 0 -80 0 {}
+L 4 80 -20 100 -20 {}
+L 4 80 20 100 20 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=vdd dir=inout}
+B 5 -102.5 27.5 -97.5 32.5 {name=vss dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vg dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=dp dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=dn dir=out}
+T {vdd} -75 -36 0 0 0.2 0.2 {}
+T {vss} -75 24 0 0 0.2 0.2 {}
+T {vg} -75 -6 0 0 0.2 0.2 {}
+T {dp} 75 -26 0 1 0.2 0.2 {}
+T {dn} 75 14 0 1 0.2 0.2 {}
+T {@symname} 0 -70 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 55 0 0 0.25 0.25 {hcenter=true}
