@@ -45,6 +45,7 @@ measured. Kept as a goal on startup.final_first_mv (397 to 403 mV).
 Only the amplifier's loop was to be measured. The loop bench now breaks the R2 and R3
 loops of ctat as well, each on the net between the mirror's copy and ctat (x and r), and
 pm_deg is the smallest margin of the three. The case was real: the R2 loop had -22
-degrees and oscillated in the trim bench's transient (doc/notes/r2-loop-oscillation.md);
+degrees and oscillated in the trim bench's transient (design note: the R2 V->I loop of
+ctat oscillated);
 after the fix the three margins are 64.8, 65.2 and 78.9 degrees at tt. Kept as goals on
 loop.pm_r2_deg and loop.pm_r3_deg (at least 55 degrees).
