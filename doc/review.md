@@ -21,3 +21,24 @@ Left to the block designers by the review: the stability of the local loops in c
 shown by the loop bench, which breaks the R2 and R3 loops (pm_r2_deg 65.2 tt, 58.1 slow,
 72.7 fast; pm_r3_deg 78.9, 77.7, 91.3); the start-up's sense threshold against
 zero-state leakage at fast-hot is not yet run as its own case (pending crossings).
+
+## Changes against the plan of record
+
+The plan (Gotref architecture, §2) asks that a change of port, budget or principle be
+made there first; these were made in the design and are listed here for it:
+
+- gotref_mirror ports: `vdd vss vg vgc vgn ip ic ib isense isp isc icv x r`. The summed
+  copies have their own ports (isp, isc, icv; second review, case 2) in place of isum;
+  the copy that closes the R2 loop (x) and the vgn line's output device (r) sit in the
+  mirror, so that the loop bench can break both V->I loops on a net between two cells.
+- gotref_ctat ports: `vdd vss ip ic vgc vgn x r`; the curvature pair is MN_K and MN_C2
+  (2u/2u, 1 : 8), with MN_C2 beside MN_C (0.13 um, which sets I_C) rather than MN_C
+  itself, and a cascode MNCC on MN_C2 (line sensitivity, design note).
+- gotref_rdac ports: `vdd vss isum icv tap0 .. tap31 vref`; icv enters below the taps;
+  the tap switches are NMOS and the decoder's outputs active high (a PMOS switch does
+  not turn on at the slow corner, against R7's assumption).
+- gotref_core ports: `vdd vss isum icv`.
+- The amplifier's tail is two copies of vg (no vgc share); its Miller capacitor has a
+  nulling resistor RZ.
+- Current budget: 2.43 µA at tt, 27 °C against the plan's 2.0 µA; the summed copies
+  alone take 0.59 µA to keep each above 100 nA.
