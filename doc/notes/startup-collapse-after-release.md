@@ -10,6 +10,6 @@ follow, the currents (and with them the amplifier's own tail, a copy of vg) coll
 and the nearly current-free amplifier slewed o1 back at picoamperes into 2.4 pF.
 
 **Fix.** C1 as a Miller capacitor from o1 to vg: a rising vg lifts o1 with it, so M6
-holds vg at release. The same change needed a nulling resistor (see
-amp-miller-zero.md). Left open: at ss, -40 C the first power-up still overshoots and
+holds vg at release. The same change needed a nulling resistor (design note: amplifier
+loop with 4 degrees of phase margin). Left open: at ss, -40 C the first power-up still overshoots and
 recovers in about 110 us (startup bench, slow, 10 us ramp: 125.5 us against 200 us).
