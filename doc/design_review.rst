@@ -4,7 +4,8 @@ Gotref: cases of the plan's second review that held
 A second review of the plan of record (Gotref architecture) was held by reading the
 plan and the Gotref specification; nothing was simulated in it. Each case below held
 for the plan as written. What the project did about each, and the run that shows it,
-is given beside it; figures are from the schematic at tt unless named.
+is given beside it; figures are from the schematic at tt, from signoff run
+signoff/gotref.toml on 2026-12-25, unless named.
 
 1. Start-up re-arm after a short power-off
 ------------------------------------------
@@ -20,7 +21,7 @@ goals on startup.settle_short_off_us and startup.settle_long_off_us (at most 200
 With the three copies merged inside the mirror at isum, the branch bench could only
 read their sum, and the curvature copy would have carried some 5 nA. Each copy now has
 its own mirror port (isp, isc, icv); the curvature copy is full size (one unit of the
-vgn line, 206 nA at 27 C) and enters the string low, below the taps, so that it needs
+vgn line, 206 nA at 27 C in a schematic op) and enters the string low, below the taps, so that it needs
 no more current to have its small weight; the branch bench reads every port. Kept as
 goals on branch.isp_na, branch.isc_na and branch.icv_na (at least 100 nA).
 

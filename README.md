@@ -74,10 +74,12 @@ at 125 °C.
 
 ![Vref(T) at tt](doc/vref_tt.png)
 
-The supply current at tt, 27 °C is 2.43 µA, above the specification's "about 1.2 µA":
-with 100 nA or more in every branch at every corner, the CTAT-fed branches must start
-near 180 nA at 27 °C to keep 100 nA when fast and hot, and the three summed copies each
-need their own 100 nA (doc/design_review.rst, case 2).
+The supply current at tt, 27 °C is 2.43 µA (power bench, schematic), above the
+specification's "about 1.2 µA": 100 nA or more in every branch at every corner needs
+the CTAT-fed branches high at 27 °C, since they fall by about half when fast and hot
+(177 nA at tt, 27 °C in a schematic op; 93-96 nA at fast in the branch bench, still
+short), and the three summed copies each need their own 100 nA (doc/design_review.rst,
+case 2).
 
 ## Commands
 

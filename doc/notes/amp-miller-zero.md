@@ -1,6 +1,6 @@
 # Amplifier loop with 4 degrees of phase margin
 
-**Symptom.** loop bench, tt: pm_amp_deg = 3.8 with C1 (2.4 pF) from o1 to vg.
+**Symptom.** loop bench (signoff sim, schematic), tt: pm_amp_deg = 3.8 with C1 (2.4 pF) from o1 to vg.
 
 **Cause.** The Miller capacitor feeds o1 forward to vg: a right-half-plane zero at
 gm6/C1 (about 310 kHz), next to the crossing near 260 kHz.

@@ -1,6 +1,6 @@
 # Line sensitivity of 8.3 %/V from the curvature branch
 
-**Symptom.** line bench, tt: 8.33 %/V; I_X moved from 181 to 213 nA between 0.9 and
+**Symptom.** line bench (signoff sim, schematic), tt: 8.33 %/V; I_X moved from 181 to 213 nA between 0.9 and
 1.32 V while I_P and I_C moved under 0.3 %.
 
 **Cause.** MN_C2's drain was the vgn node, which sits a V_SG below vdd: its V_DS moved

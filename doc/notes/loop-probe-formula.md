@@ -1,7 +1,7 @@
 # A loop-gain formula that read -1 for a loop of gain 99
 
 **Symptom.** A test loop of known gain (99 at DC, poles at 1 kHz and 1 MHz) read
-T(0) = -1.01; on the core, the loop bench rejected the amplifier's loop as positive
+T(0) = -1.01 (ngspice, tests/cases/loop/known_loop.sp); on the core (schematic, tt), the loop bench rejected the amplifier's loop as positive
 feedback.
 
 **Cause.** The four-quantity formula used did not match the probe's orientation and

@@ -1,6 +1,6 @@
 # The R2 V->I loop of ctat oscillated
 
-**Symptom.** The trim bench's transient at tt: Vref right after the code change, then a
+**Symptom.** The trim bench's transient (signoff sim, schematic) at tt: Vref right after the code change, then a
 relaxation oscillation of vgc, x and d with a period near 120 us (Vref 267-300 mV).
 The loop bench gave pm_r2_deg = -21.6 at tt.
 
