@@ -13,7 +13,8 @@ from pathlib import Path
 import gotref_meas as gm
 
 ROOT = Path.cwd()
-LEVELS = ["spice/gotref_core.spice", "spice/gotref.spice", "build/logic/gotref_trim.spice"]
+LOGIC = "build/logic/gotref_trim.spice"
+LEVELS = ["spice/gotref_core.spice", "spice/gotref.spice", LOGIC]
 TRIM_BITS = 5
 CODE_NOMINAL = 13          # 400 mV at tt, 27 C (architecture §3)
 N_TAPS = 32
@@ -50,11 +51,10 @@ class Corner:
         return self.env[key]
 
 
-def deck(title, body, corner, levels=True):
-    """A whole deck: title, signoff's header and cells, our levels, then body."""
+def deck(title, body, corner, levels=LEVELS):
+    """A whole deck: title, signoff's header and cells, the given levels, then body."""
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
-    if levels:
-        lines += [f".include {ROOT / f}" for f in LEVELS]
+    lines += [f".include {ROOT / f}" for f in levels]
     return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
 
 

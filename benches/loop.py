@@ -64,8 +64,9 @@ let ci = imag(ac2.i(vi))
 wrdata loop_{loop}.txt br bi cr ci
 .endc
 """
-    log = gb.simulate(f"loop_{loop}", gb.deck(f"loop: {loop} loop, probe at the break", body, c, levels=False)
-                      .replace(f".include {c.netlist}", f".include {c.netlist}\n.include {gb.ROOT / gb.LEVELS[2]}"), c)
+    # the bench wires the core itself: of the levels above, only the trim logic
+    text = gb.deck(f"loop: {loop} loop, probe at the break", body, c, levels=[gb.LOGIC])
+    log = gb.simulate(f"loop_{loop}", text, c)
     dp = gm.require(gm.read_prints(log), ["v(dp)"])["v(dp)"]
     if dp < 0.03:
         raise gm.SpecError(f"{loop}: core not running in the operating point (dp = {dp:.4f} V)")
