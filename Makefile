@@ -3,13 +3,19 @@
 #   make        netlists of the leaf cells (xschem) and the trim logic (Yosys)
 #   make sim    the whole circuit at tt: Vref at each code and the trimmed result
 #   make test   measurement tests, then signoff run on every configuration in
-#               signoff/, then the pending list
+#               signoff/, the layout rules of our own (make rules), then the pending list
+#   make rules  the drawn core's wide-line spaces and LU.b, measured and judged by
+#               layout/wide_spacing.py (Gotref specification, §13)
 #   make tc-plot  the Vref(T) curve of the tc bench at tt, as doc/vref_tt.png
+#   make crossings  each block's shortest bench at the eight crossings of
+#               benches/crossings.toml (outside CI, about 30 minutes), into doc/crossings.md
+#   make layout   the drawn core: build/layout/gotref_vcore.gds and doc/gotref_vcore.png,
+#               from layout/gotref_vcore.py
 
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all sim test pytest signoff pending tc-plot clean
+.PHONY: all sim test pytest signoff rules pending tc-plot crossings layout clean
 all: netlists logic
 
 include mk/xschem.mk
@@ -21,20 +27,42 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Every configuration, whole; the last line of each run is its verdict.
-signoff: all
+# Every configuration, whole; the last line of each run is its verdict. The drawn core's
+# GDS is built first: gotref.toml simulates its extraction, gotref_vcore.toml checks it.
+signoff: all layout
 	@set -e; for c in signoff/*.toml; do \
 		case $$c in *.limits.toml) continue;; esac; \
 		echo "== signoff run $$c"; signoff run $$c; done
 
+# The specification's rules of our own (§13), which signoff can't hold as rows (its
+# benches must simulate): measured on the drawn core and judged by the script.
+rules: layout
+	$(PYTHON) layout/wide_spacing.py build/layout/gotref_vcore.gds --cell gotref_vcore --judge
+
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
-test: pytest signoff pending
+test: pytest signoff rules pending
 
 tc-plot: all
 	signoff sim signoff/gotref.toml tc --corner tt --samples 0
 	$(PYTHON) benches/tc_plot.py build/signoff/gotref.sim.tc/spec/tc/tt/tc_curve.csv doc/vref_tt.png
+
+# The core's layout script places the kit's PCells, which KLayout loads from the kit.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gotref_vcore.py
+
+# The crossings of the specification (§12), outside CI: each block's shortest bench once
+# at eight corners (benches/crossings.toml), at most two simulations at once; every row
+# of signoff/gotref.toml on those benches is judged there. A failing run does not stop
+# the table: doc/crossings.md records misses and failures with the run's date and command.
+CROSSINGS_CORNERS := ss_m40_0v90_wcs,ss_125_0v90_wcs,ff_125_0v90_bcs,ff_m40_1v32_bcs,ss_m40_0v90_bcs,ss_125_0v90_bcs,ff_125_0v90_wcs,ff_m40_1v32_wcs
+CROSSINGS_BENCHES := icmr loop branch startup trim
+CROSSINGS_CMD := signoff sim -j 2 benches/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 --out build/crossings
+crossings: all
+	rm -rf build/crossings.log
+	-$(CROSSINGS_CMD) > build/crossings.log 2>&1
+	$(PYTHON) benches/crossings_table.py build/crossings build/crossings.log "$(CROSSINGS_CMD)" doc/crossings.md
 
 clean:
 	rm -rf build

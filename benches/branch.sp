@@ -1,48 +1,48 @@
 * branch: the least branch current from -40 to 125 C (Gotref specification, §3;
 * row branch_current; design review R6; second review, case 2).
-* The bench wires the core's cells itself, as spice/gotref_core.spice does, with a
-* 0 V ammeter on every net between two cells and on each analog cell's supply pin,
-* so that each branch is read at ports (extraction keeps ports, not device names):
+* The drawn core gotref_vcore (spice/gotref_vcore.spice, which holds the core's wiring)
+* with a 0 V ammeter across each of its port pairs and on each analog cell's supply
+* port, so that each branch is read at ports (extraction keeps ports, not device names):
 *   ptat   each of its two branches: i(vddp)/2 (equal loads, dp = dn)
 *   amp    tail halves i(vib)/2; second stage (vg master): i(vdda)
-*   ctat   MN_C i(vip); MH1 and the vgc master: i(vddc); R2: i(vx); MN_K i(vic);
-*          MN_C2 i(vvgn); R3: i(vr) + i(vvgn)
-*   mirror copies into the rdac: i(vsp), i(vsc), i(vcv); the string carries their sum
-* The start-up's sense copy carries no current once up (the node sits at vdd) and is no
-* branch. The rdac and the trim logic (code 13) load the mirror as in the macro.
+*   ctat   MN_C i(vip); MH1 and the vgc master: i(vddc); R2: i(vx); MN_K i(vik);
+*          MN_C2 i(vc2)
+*   mirror copies into the rdac: i(vsp), i(vsc); the string carries their sum
+* Each ammeter's + side is the pair's mirror side, so a current out of the mirror reads
+* positive. The sink MS in ctat carries MN_C's and MN_C2's currents less the divider's
+* (RDA, RDB) and has no port of its own; it is not read here. The start-up's sense copy
+* carries no current once up (the node sits at vdd) and is no branch. The rdac and the
+* trim logic (code 15) load the mirror as in the macro.
 * DC sweep of temperature, 5 C steps; min_na is the least of all branches over the sweep.
 * Every point must show the core running (dp above 30 mV), else nothing is printed.
+.include spice/gotref_vcore.spice
 .include spice/gotref.spice
 .include build/logic/gotref_trim.spice
 Vdd vdd 0 {vdd}
 Vddp vdd vddp 0
 Vdda vdd vdda 0
 Vddc vdd vddc 0
-xptat vddp 0 vg dp dn gotref_ptat
-xamp vdda 0 dn dp vg ib gotref_amp
-xctat vddc 0 ip_c ic_c vgc vgn_c x_c r_c gotref_ctat
-xmirror vdd 0 vg vgc vgn ip ic ib_m isense isp isc icv x r gotref_mirror
-xstartup vdd 0 vg isense gotref_startup
-Vip ip ip_c 0
-Vic ic ic_c 0
-Vib ib_m ib 0
-Vvgn vgn vgn_c 0
-Vx x x_c 0
-Vr r r_c 0
+xvcore vdd vddp vdda vddc 0 vg vg x xm ip ipm ik ikm c2 c2m c2 ib ibm isense isp isc dp
++ gotref_vcore
+xstartup vdd 0 vg isense ib dp gotref_startup
+Vip ipm ip 0
+Vik ikm ik 0
+Vib ibm ib 0
+Vc2 c2m c2 0
+Vx xm x 0
 Vsp isp isum 0
 Vsc isc isum 0
-Vcv icv icv_r 0
-xrdac vdd 0 isum icv_r tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
+xrdac vdd 0 isum tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25
 + tap26 tap27 tap28 tap29 tap30 tap31 vref gotref_rdac
 xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22
 + tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 gotref_trim
-* code 13 = 01101
+* code 15 = 01111 (400 mV at tt, 27 C)
 Rt4 trim4 0 10k
 Rt3 trim3 vdd 10k
 Rt2 trim2 vdd 10k
-Rt1 trim1 0 10k
+Rt1 trim1 vdd 10k
 Rt0 trim0 vdd 10k
 CL vref 0 2p
 .control
@@ -54,12 +54,10 @@ let b_stage2 = i(vdda)
 let b_mnc = i(vip)
 let b_mh1 = i(vddc)
 let b_r2 = i(vx)
-let b_mnk = i(vic)
-let b_mnc2 = i(vvgn)
-let b_r3 = i(vr) + i(vvgn)
+let b_mnk = i(vik)
+let b_mnc2 = i(vc2)
 let b_isp = i(vsp)
 let b_isc = i(vsc)
-let b_icv = i(vcv)
 let dpmin = vecmin(v(dp))
 let m_ptat = vecmin(b_ptat) * 1e9
 let m_tail = vecmin(b_tail) * 1e9
@@ -69,10 +67,8 @@ let m_mh1 = vecmin(b_mh1) * 1e9
 let m_r2 = vecmin(b_r2) * 1e9
 let m_mnk = vecmin(b_mnk) * 1e9
 let m_mnc2 = vecmin(b_mnc2) * 1e9
-let m_r3 = vecmin(b_r3) * 1e9
 let m_isp = vecmin(b_isp) * 1e9
 let m_isc = vecmin(b_isc) * 1e9
-let m_icv = vecmin(b_icv) * 1e9
 let mn = m_ptat
 if m_tail < mn
   let mn = m_tail
@@ -95,17 +91,11 @@ end
 if m_mnc2 < mn
   let mn = m_mnc2
 end
-if m_r3 < mn
-  let mn = m_r3
-end
 if m_isp < mn
   let mn = m_isp
 end
 if m_isc < mn
   let mn = m_isc
-end
-if m_icv < mn
-  let mn = m_icv
 end
 if dpmin > 0.03
   echo "ptat_na = $&m_ptat"
@@ -116,10 +106,8 @@ if dpmin > 0.03
   echo "r2_na = $&m_r2"
   echo "mnk_na = $&m_mnk"
   echo "mnc2_na = $&m_mnc2"
-  echo "r3_na = $&m_r3"
   echo "isp_na = $&m_isp"
   echo "isc_na = $&m_isc"
-  echo "icv_na = $&m_icv"
   echo "min_na = $&mn"
 else
   echo "branch: core not running over the sweep"

@@ -4,20 +4,82 @@ signoff runs each command bench once per corner and sample, from the project's
 root, with the corner in SIGNOFF_* variables; the bench writes its decks into
 SIGNOFF_DIR and includes signoff's header (models, corner, seed) and the
 netlists of the leaf cells (SIGNOFF_NETLIST).  The levels above the leaf cells
-are the project's SPICE files, included here by absolute path.
+are the project's SPICE files, included here by absolute path.  The drawn core
+gotref_vcore is one of them until signoff lists it as a cell: while the netlist
+that signoff gives defines `.subckt gotref_vcore` (its schematic or its
+extraction), that netlist's copy is the one simulated and ours is left out.
 """
 
 import os
+import re
 from pathlib import Path
 
 import gotref_meas as gm
 
 ROOT = Path.cwd()
 LOGIC = "build/logic/gotref_trim.spice"
-LEVELS = ["spice/gotref_core.spice", "spice/gotref.spice", LOGIC]
+VCORE = "spice/gotref_vcore.spice"
+LEVELS = [VCORE, "spice/gotref_core.spice", "spice/gotref.spice", LOGIC]
 TRIM_BITS = 5
-CODE_NOMINAL = 13          # 400 mV at tt, 27 C (architecture §3)
+CODE_NOMINAL = 15          # 400 mV at tt, 27 C: the centre of the untrimmed spread (design note)
 N_TAPS = 32
+DP = "v(xdut.xcore.dp)"    # a PTAT branch voltage: above 30 mV while the core runs
+_VCORE_DEF = re.compile(r"^\s*\.subckt\s+gotref_vcore(?=\s|$)", re.IGNORECASE | re.MULTILINE)
+_INCLUDE = re.compile(r"""^\s*\.inc\w*\s+['"]?([^'"\s]+)""", re.IGNORECASE | re.MULTILINE)
+
+
+def defines_vcore(path, depth=3):
+    """True if the netlist file (or a file it includes) defines .subckt gotref_vcore."""
+    path = Path(path)
+    if not path.is_file():
+        raise gm.BadDataError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if _VCORE_DEF.search(text):
+        return True
+    if depth > 0:
+        for name in _INCLUDE.findall(text):
+            inc = Path(name) if Path(name).is_absolute() else path.parent / name
+            if inc.is_file() and defines_vcore(inc, depth - 1):
+                return True
+    return False
+
+
+# The res and cap library lines of signoff's header, e.g.
+#   .lib /.../cornerRES.lib res_typ        (res_bcs, res_wcs; _mismatch for samples)
+_PASSIVE_LIB = {
+    "res": re.compile(r"^(\s*\.lib\s+\S*cornerRES\.lib\s+)res_(typ|bcs|wcs)(_mismatch)?\s*$",
+                      re.IGNORECASE | re.MULTILINE),
+    "cap": re.compile(r"^(\s*\.lib\s+\S*cornerCAP\.lib\s+)cap_(typ|bcs|wcs)(_mismatch)?\s*$",
+                      re.IGNORECASE | re.MULTILINE),
+}
+PASSIVES = ("corner", "bcs", "wcs")
+# Bench parameters that choose what a bench does (words, no SPICE parameters): signoff
+# writes each as a .param line into its header, which ngspice can't read, so the bench's
+# own copy of the header leaves them out.
+TEXT_PARAMS = ("passives", "state")
+_TEXT_PARAM = re.compile(r"^\s*\.param\s+(%s)\s*=.*$\n?" % "|".join(TEXT_PARAMS),
+                         re.IGNORECASE | re.MULTILINE)
+
+
+def passives_header(text, passives):
+    """signoff's header text with its res and cap corners set to passives.
+
+    passives is "corner" (the header as signoff wrote it), "bcs" or "wcs".  The header
+    must hold exactly one cornerRES and one cornerCAP library line; a mismatch
+    section stays a mismatch section."""
+    if not isinstance(text, str):
+        raise gm.BadDataError(f"header: expected text, got {type(text).__name__}")
+    if passives not in PASSIVES:
+        raise gm.BadDataError(f"passives = {passives!r}: expected one of {', '.join(PASSIVES)}")
+    for kind, rx in _PASSIVE_LIB.items():
+        n = len(rx.findall(text))
+        if n != 1:
+            raise gm.BadDataError(f"header: {n} {kind} library lines, expected 1")
+    if passives == "corner":
+        return text
+    for kind, rx in _PASSIVE_LIB.items():
+        text = rx.sub(lambda m, k=kind: f"{m.group(1)}{k}_{passives}{m.group(3) or ''}", text)
+    return text
 
 
 class Corner:
@@ -39,9 +101,28 @@ class Corner:
         for f in (self.header, self.netlist):
             if not f.is_file():
                 raise gm.BadDataError(f"{f}: no such file")
+        text = self.header.read_text(errors="replace")
+        if _TEXT_PARAM.search(text):
+            own = self.dir / "header_bench.spice"
+            own.write_text(_TEXT_PARAM.sub("", text))
+            self.header = own
         for f in LEVELS:
             if not (ROOT / f).is_file():
                 raise gm.BadDataError(f"{ROOT / f}: no such file (run make first)")
+
+    def gives_vcore(self):
+        """True if signoff's netlist defines gotref_vcore itself (a listed cell)."""
+        return defines_vcore(self.netlist)
+
+    def set_passives(self, passives):
+        """Use the bench's own copy of signoff's header, with the res and cap corners set
+        to passives ("corner", "bcs" or "wcs"; see passives_header)."""
+        text = passives_header(self.header.read_text(errors="replace"), passives)
+        if passives != "corner":
+            own = self.dir / f"header_passives_{passives}.spice"
+            own.write_text(text)
+            self.header = own
+        self.passives = passives
 
     def param(self, name):
         """A bench parameter of the row (SIGNOFF_<NAME>), e.g. tramp."""
@@ -52,7 +133,11 @@ class Corner:
 
 
 def deck(title, body, corner, levels=LEVELS):
-    """A whole deck: title, signoff's header and cells, the given levels, then body."""
+    """A whole deck: title, signoff's header and cells, the given levels, then body.
+
+    gotref_vcore's own file is left out where signoff's netlist defines the cell."""
+    if corner.gives_vcore():
+        levels = [f for f in levels if f != VCORE]
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / f}" for f in levels]
     return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"

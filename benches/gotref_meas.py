@@ -330,8 +330,11 @@ _LOG_FAILURES = [
     (re.compile(r"Error|error:"), "error"),
     # "Warning: singular matrix" is printed during gmin stepping, from which
     # ngspice may recover; a matrix it can't solve ends in an error or an
-    # aborted analysis, which the other patterns catch.
-    (re.compile(r"^(?!\s*warning:).*singular matrix", re.IGNORECASE), "singular matrix"),
+    # aborted analysis, which the other patterns catch. The warning may be
+    # printed into the middle of a device model's debug line (two output
+    # streams interleaved), so it is recognised anywhere in the line.
+    (re.compile(r"^(?!.*warning:\s*singular matrix).*singular matrix", re.IGNORECASE),
+     "singular matrix"),
     (re.compile(r"timestep too small", re.IGNORECASE), "timestep too small"),
     (re.compile(r"simulation\(s\) aborted", re.IGNORECASE), "simulation aborted"),
     (re.compile(r"is not a valid .* line, ignored", re.IGNORECASE),

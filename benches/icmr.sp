@@ -6,16 +6,20 @@
 * is the smaller distance to either edge:
 *   upper = vdd - 0.2 - v(ib)          (the common source follows the inputs)
 *   lower = min(v(ib) - v(n1), v(ib) - v(o1)) - 0.1
+* n1 and o1 are nets inside the amplifier of the drawn core: they are read by the names
+* that the extracted gotref_vcore gives them (xamp_n1, xamp_o1: flat, x1/n as x1_n), since
+* every run simulates the extraction.
 * The operating point must show the core running, else nothing is printed.
+.include spice/gotref_vcore.spice
 .include spice/gotref_core.spice
 .include spice/gotref.spice
 .include build/logic/gotref_trim.spice
 Vdd vdd 0 {vdd}
-* code 13 = 01101
+* code 15 = 01111 (400 mV at tt, 27 C)
 Rt4 trim4 0 10k
 Rt3 trim3 vdd 10k
 Rt2 trim2 vdd 10k
-Rt1 trim1 0 10k
+Rt1 trim1 vdd 10k
 Rt0 trim0 vdd 10k
 xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vref gotref
 CL vref 0 2p
@@ -23,8 +27,8 @@ CL vref 0 2p
 set num_threads=1
 op
 let upper = (v(vdd) - 0.2 - v(xdut.xcore.ib)) * 1000
-let l1 = v(xdut.xcore.ib) - v(xdut.xcore.xamp.n1)
-let l2 = v(xdut.xcore.ib) - v(xdut.xcore.xamp.o1)
+let l1 = v(xdut.xcore.ib) - v(xdut.xcore.xvcore.xamp_n1)
+let l2 = v(xdut.xcore.ib) - v(xdut.xcore.xvcore.xamp_o1)
 let lower = (l1 - 0.1) * 1000
 if l2 < l1
   let lower = (l2 - 0.1) * 1000

@@ -1,17 +1,18 @@
 * line: Vref against supply from 0.9 to 1.32 V (Gotref specification, §6; row line)
-* Whole circuit at code 13, trim pins strapped through 10 kOhm to the supply, 2 pF on vref.
+* Whole circuit at code 15, trim pins strapped through 10 kOhm to the supply, 2 pF on vref.
 * A DC sweep of the supply; every point must show the core running (dp above 30 mV,
 * Vref between 0.3 and 0.5 V), else nothing is printed and the row fails.
 * line_pct_per_v = |Vref(1.32 V) - Vref(0.9 V)| / mean(Vref) / 0.42 V * 100
+.include spice/gotref_vcore.spice
 .include spice/gotref_core.spice
 .include spice/gotref.spice
 .include build/logic/gotref_trim.spice
 Vdd vdd 0 {vdd}
-* code 13 = 01101
+* code 15 = 01111 (400 mV at tt, 27 C)
 Rt4 trim4 0 10k
 Rt3 trim3 vdd 10k
 Rt2 trim2 vdd 10k
-Rt1 trim1 0 10k
+Rt1 trim1 vdd 10k
 Rt0 trim0 vdd 10k
 xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vref gotref
 CL vref 0 2p

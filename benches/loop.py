@@ -5,11 +5,13 @@ Each loop is broken by a probe (a 0 V source in series at the break, a 0 A curre
 source into its driver side), which keeps the operating point; a voltage and a
 current injection give the loop gain (gotref_meas.tian_loop_gain) and its margin. Loops:
   amp  the amplifier's loop: amp output -> vg -> PTAT pair -> dp, dn -> amp
-  r2   the R2 V->I loop of ctat: mirror copy on vgc -> x (R2, MN_C) -> d -> MH1 -> vgc
-  r3   the R3 V->I loop of ctat: mirror copy on vgn -> r (R3, MN_C2) -> vgn
-The break sits on the net between two leaf cells, so the bench wires the core's
-cells itself, as spice/gotref_core.spice does, with the probe on that one net;
-rdac and trim are attached at code 13 with 2 pF on vref.
+  r2   the R2 V->I loop of ctat: mirror copy on vgc -> x (R2, MN_C) -> ip -> MH1 -> vgc
+  fvf  the follower loop of ctat: c2 (MN_C2's drain) -> ms (gate of the sink MS) -> r
+       -> MN_C2 -> c2
+The break sits on a port pair of the drawn core gotref_vcore (spice/gotref_vcore.spice,
+which holds the core's wiring): the probe goes from the pair's driver side to its load
+side, every other pair is joined, and the start-up, rdac and trim logic (code 15, 2 pF
+on vref) are attached as in the macro.
 Prints pm_deg (the smallest margin of the three), and pm_LOOP_deg, ugf_LOOP_hz,
 gain_LOOP_db for each.
 """
@@ -21,32 +23,42 @@ import numpy as np
 import gotref_bench as gb
 import gotref_meas as gm
 
-LOOPS = ("amp", "r2", "r3")
+LOOPS = ("amp", "r2", "fvf")
+# Each loop's break: (driver side, load side), ports of gotref_vcore.
+BREAKS = {"amp": ("vga", "vg"), "r2": ("xm", "x"), "fvf": ("c2", "ms")}
+# gotref_vcore's ports in order, each with the net that joins it in the macro.
+PORTS = [("vdd", "vdd"), ("vddp", "vdd"), ("vdda", "vdd"), ("vddc", "vdd"), ("vss", "0"),
+         ("vg", "vg"), ("vga", "vg"), ("x", "x"), ("xm", "x"), ("ip", "ip"), ("ipm", "ip"),
+         ("ik", "ik"), ("ikm", "ik"), ("c2", "c2"), ("c2m", "c2"), ("ms", "c2"),
+         ("ib", "ib"), ("ibm", "ib"), ("isense", "isense"), ("isp", "isum"), ("isc", "isum"), ("dp", "dp")]
 
 
 def core(loop):
-    """The core's cells wired as in spice/gotref_core.spice, one net broken."""
-    vg_amp = "bx" if loop == "amp" else "vg"
-    x_mir = "bx" if loop == "r2" else "x"
-    r_mir = "bx" if loop == "r3" else "r"
-    load = {"amp": "vg", "r2": "x", "r3": "r"}[loop]
+    """gotref_vcore with one loop broken by the probe, and the rest of the macro."""
+    driver, load = BREAKS[loop]
+    nets = dict(PORTS)
+    if nets[driver] != nets[load]:
+        raise gm.BadDataError(f"{loop}: {driver} and {load} are not one net in the macro")
+    # the load side gets a net of its own (the start-up stays on vg's load side, as
+    # ptat and the mirror); the driver side keeps the macro's name
+    nets[load] = load + "_load"
+    net_of_driver = nets[driver]
+    ports = " ".join(nets[p] for p, _ in PORTS)
     taps = " ".join(f"tap{k}" for k in range(gb.N_TAPS))
-    return f"""xptat vdd 0 vg dp dn gotref_ptat
-xamp vdd 0 dn dp {vg_amp} ib gotref_amp
-xctat vdd 0 ip ic vgc vgn x r gotref_ctat
-xmirror vdd 0 vg vgc vgn ip ic ib isense isum isum icv {x_mir} {r_mir} gotref_mirror
-xstartup vdd 0 vg isense gotref_startup
-xrdac vdd 0 isum icv {taps} vref gotref_rdac
+    return f"""xvcore {ports} gotref_vcore
+xstartup vdd 0 {nets['vg']} isense {nets['ib']} {nets['dp']} gotref_startup
+xrdac vdd 0 isum {taps} vref gotref_rdac
 xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 {taps} gotref_trim
 {gb.trim_ties(gb.CODE_NOMINAL)}
 CL vref 0 2p
-* loop probe: driver side bx, load side {load}
-Vi bx {load} dc 0 ac 1
-Ii 0 bx dc 0 ac 0
+* loop probe: driver side {driver} (net {net_of_driver}), load side {load} (net {nets[load]})
+Vi {net_of_driver} {nets[load]} dc 0 ac 1
+Ii 0 {net_of_driver} dc 0 ac 0
 """
 
 
 def run(c, loop):
+    drv = dict(PORTS)[BREAKS[loop][0]]
     body = f"""Vdd vdd 0 {c.vdd}
 {core(loop)}
 .control
@@ -57,15 +69,15 @@ ac dec 40 1 1e9
 alter @ii[acmag] = 1
 alter @vi[acmag] = 0
 ac dec 40 1 1e9
-let br = real(ac1.v(bx))
-let bi = imag(ac1.v(bx))
+let br = real(ac1.v({drv}))
+let bi = imag(ac1.v({drv}))
 let cr = real(ac2.i(vi))
 let ci = imag(ac2.i(vi))
 wrdata loop_{loop}.txt br bi cr ci
 .endc
 """
-    # the bench wires the core itself: of the levels above, only the trim logic
-    text = gb.deck(f"loop: {loop} loop, probe at the break", body, c, levels=[gb.LOGIC])
+    # the drawn core and the trim logic; the bench wires start-up and rdac itself
+    text = gb.deck(f"loop: {loop} loop, probe at the break", body, c, levels=[gb.VCORE, gb.LOGIC])
     log = gb.simulate(f"loop_{loop}", text, c)
     dp = gm.require(gm.read_prints(log), ["v(dp)"])["v(dp)"]
     if dp < 0.03:

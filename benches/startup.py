@@ -1,5 +1,6 @@
-"""startup: start-up of Gotref from each supply ramp (architecture §4; row startup;
-second review, cases 1 and 4).
+"""startup: start-up of Gotref from each supply ramp and from the zero state
+(architecture §4; rows startup, startup_zero; second review, cases 1 and 4; design
+review R14, R15).
 
 The supply, 0 to the corner's vdd in tramp (10 us or 1 ms, the row's parameter),
 powers up three times in one transient: from discharged nodes; after 20 us off; and
@@ -10,7 +11,16 @@ For each power-up: its final Vref (mean of the last 10 us of a 300 us hold) must
 within 0.75 % of 400 mV, else the run fails (a core settled in a wrong state is no
 start-up); settling is the time from the supply crossing 0.9 V to Vref staying within
 1 % of that final value.
-Prints settle_us (the worst of the three) and each power-up's figures.
+The zero state (design review R14): a second transient with the supply already up at
+the corner's vdd, started from the gate lines vg, vgc and the sense node isense at
+vdd (.ic without uic: the operating point is solved with those three nets held at vdd,
+so every other node starts where that state leaves it, and they are let go at t = 0).
+Its final Vref (the last 10 us of the record) must also be within 0.75 % of 400 mV, else
+the run fails; settling is the time from t = 0 to Vref staying within 1 % of it.
+The bench parameter state chooses the case: unset or "ramps", the three power-ups
+(needs tramp; prints settle_us, the worst of the three, and each power-up's figures);
+"zero", the zero state alone (no tramp; prints settle_zero_us, final_zero_mv). Either
+prints the code.
 """
 
 import sys
@@ -26,6 +36,9 @@ FALL = 10e-6
 OFFS = (20e-6, 2e-3)
 FINAL_WINDOW = 10e-6
 V_CROSS = 0.9
+ZERO_STOP = 600e-6
+# The zero state: the nets held at vdd until t = 0 (as the macro's top names them).
+ZERO_NETS = ("xdut.xcore.vg", "xdut.xcore.xvcore.vgc", "xdut.xcore.isense")
 
 
 def seconds(text):
@@ -56,10 +69,46 @@ def supply(vdd, tramp):
     return pts, starts, t
 
 
+def zero_state(c, code):
+    """Settling (s) and final Vref (V) from the zero state with the supply up."""
+    ic = " ".join(f"v({n})={c.vdd:g}" for n in ZERO_NETS)
+    body = f"""Vdd vdd 0 {c.vdd}
+{gb.trim_ties(code)}
+{gb.dut()}
+CL vref 0 2p
+.ic {ic}
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+tran 0.5u {ZERO_STOP:.9g}
+wrdata startup_zero.txt v(vref) v(xdut.xcore.vg)
+.endc
+"""
+    gb.simulate("startup_zero", gb.deck(f"startup: zero state, code {code}", body, c), c)
+    t, vref, vg = gm.read_wrdata_vectors(c.dir / "startup_zero.txt", 2)
+    if abs(vg[0] - c.vdd) > 1e-3:
+        raise gm.BadDataError(f"zero state: vg starts at {vg[0]:.4f} V, not at vdd {c.vdd:g} V")
+    last = vref[t >= t[-1] - FINAL_WINDOW]
+    if last.size < 3:
+        raise gm.BadDataError("zero state: too few points in the final window")
+    final = float(last.mean())
+    gm.require_within(final, gm.VREF_TARGET_V, 0.75, "zero state, final vref")
+    return gm.settle_time(t, vref, 0.0, final, 0.01), final
+
+
 def main():
     c = gb.Corner()
-    tramp = seconds(c.param("tramp"))
+    state = c.env.get("SIGNOFF_STATE", "ramps")
+    if state not in ("ramps", "zero"):
+        raise gm.BadDataError(f"SIGNOFF_STATE = {state!r}: expected ramps or zero")
     code = gm.best_code(op_taps(c))
+    if state == "zero":
+        settle0, final0 = zero_state(c, code)
+        print(f"settle_zero_us = {settle0 * 1e6:.3f}")
+        print(f"final_zero_mv = {final0 * 1e3:.3f}")
+        print(f"code = {code}")
+        return
+    tramp = seconds(c.param("tramp"))
     pts, starts, stop = supply(c.vdd, tramp)
     pwl = " ".join(f"{t:.9g} {v:g}" for t, v in pts)
     body = f"""Vdd vdd 0 pwl({pwl})

@@ -21,7 +21,7 @@ T_TRIM = 27
 
 
 def sweep(c, code, temps):
-    probes = ["v(vref)", "v(xdut.xcore.dp)"] + (gb.tap_probes() if code is None else [])
+    probes = ["v(vref)", gb.DP] + (gb.tap_probes() if code is None else [])
     lines = []
     for t in temps:
         lines.append(f"set temp = {t}\nop\necho temp_c = {t}\n" + "".join(f"print {p}\n" for p in probes))
@@ -44,8 +44,8 @@ set num_threads=1
         if not blk.startswith(str(t)):
             raise gm.BadDataError(f"{name}: operating points out of order at {t} C")
         vals = gm.require(gm.read_prints(blk), probes)
-        if vals["v(xdut.xcore.dp)"] < 0.03 or not 0.3 < vals["v(vref)"] < 0.5:
-            raise gm.SpecError(f"{name}: core not running at {t} C (dp {vals['v(xdut.xcore.dp)']:.4f} V, "
+        if vals[gb.DP] < 0.03 or not 0.3 < vals["v(vref)"] < 0.5:
+            raise gm.SpecError(f"{name}: core not running at {t} C (dp {vals[gb.DP]:.4f} V, "
                                f"vref {vals['v(vref)']:.4f} V)")
         out.append(vals)
     return out

@@ -9,7 +9,12 @@ trimmed_accuracy, untrimmed_spread).
    over 480-500 us into 2 pF.
    A run whose transient Vref does not agree with the tap (a dead or wrong operating
    point) fails.
-Prints: code, vref_untrimmed_mv (tap 13), tapK_mv, vref_mv and err_pct (from the
+The bench parameter passives (unset or "corner": the resistor and capacitor corners
+that signoff set; "bcs" or "wcs") rewrites the res and cap library lines of signoff's
+header in the bench's own copy of it (header_passives_*.spice in the run folder), which
+every deck of the run then includes: the trim search at the process/passive crossings
+(design review R13).
+Prints: code, vref_untrimmed_mv (tap 15, the nominal code), tapK_mv, vref_mv and err_pct (from the
 transient).
 """
 
@@ -26,7 +31,7 @@ AGREE_V = 1e-3          # transient against operating point
 
 
 def op_taps(c):
-    probes = gb.tap_probes() + ["v(xdut.xcore.dp)", "v(vref)"]
+    probes = gb.tap_probes() + [gb.DP, "v(vref)"]
     body = f"""Vdd vdd 0 {c.vdd}
 {gb.trim_ties(gb.CODE_NOMINAL)}
 {gb.dut()}
@@ -37,8 +42,8 @@ op
 """ + "".join(f"print {p}\n" for p in probes) + ".endc\n"
     log = gb.simulate("trim_op", gb.deck("trim: all taps in one operating point", body, c), c)
     vals = gm.require(gm.read_prints(log), probes)
-    if vals["v(xdut.xcore.dp)"] < 0.03:
-        raise gm.SpecError(f"core not running in the operating point: dp = {vals['v(xdut.xcore.dp)']:.4f} V")
+    if vals[gb.DP] < 0.03:
+        raise gm.SpecError(f"core not running in the operating point: dp = {vals[gb.DP]:.4f} V")
     return np.array([vals[p] for p in gb.tap_probes()])
 
 
@@ -79,6 +84,7 @@ wrdata trim_tran.txt v(vref)
 
 def main():
     c = gb.Corner()
+    c.set_passives(c.env.get("SIGNOFF_PASSIVES", "corner"))
     taps = op_taps(c)
     code = gm.best_code(taps)
     vref = tran(c, code, taps)

@@ -3,10 +3,10 @@
 * The core (spice/gotref_core.spice) feeds the output resistor and its one-hot taps
 * (gotref_rdac); the trim decoder (gotref_trim, synthesised from rtl/gotref_trim.sv
 * into the kit's standard cells by `make logic`) drives tap k high for code k.
-* 400 mV at code 13 at tt, 27 C; taps 348 + 4*k mV.
+* 400 mV at code 15 at tt, 27 C; taps 340 + 4*k mV.
 .subckt gotref vdd vss trim4 trim3 trim2 trim1 trim0 vref
-xcore vdd vss isum icv gotref_core
-xrdac vdd vss isum icv tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
+xcore vdd vss isum gotref_core
+xrdac vdd vss isum tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
 + tap30 tap31 vref gotref_rdac

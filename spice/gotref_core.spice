@@ -1,21 +1,20 @@
-* gotref_core: the reference core of Gotref (architecture §2), the level above the
-* leaf cells ptat, amp, ctat, mirror and startup, which are xschem schematics
-* (xschem/, netlisted by `make` into build/xschem/).
+* gotref_core: the reference core of Gotref (architecture §2): the drawn core
+* gotref_vcore (ptat, amp, ctat, mirror; spice/gotref_vcore.spice) with each of its
+* port pairs joined, and the start-up (xschem leaf cell, netlisted by `make`).
 *
-* Nets:
-*   vg, vgc, vgn   the three vdd-referenced gate lines (PTAT, CTAT, curvature)
-*   dp, dn         PTAT branch voltages, held equal by the amplifier (inp = dn, inn = dp)
-*   ip, ic         I_P into MN_C, I_C into MN_K; vgn carries the I_P feed of MN_C2
-*   x, r           tops of R2 and R3, fed by the mirror (the V->I loops close here)
+* Nets (the pairs of gotref_vcore, joined):
+*   vg             the PTAT gate line (amplifier output, ptat, mirror, start-up)
+*   ip, ik         I_P into MN_C and into MN_K
+*   c2             I_C into MN_C2, which also drives the sink MS (ms)
+*   x              top of R2, fed by the mirror (the R2 loop closes here)
 *   ib             amplifier tail; isense start-up sense node
+*   dp             the MP1 branch of ptat, which the start-up's kick also pulls
+* Inner nets of gotref_vcore: dn, vgc (probe as v(...xcore.xvcore.dn)).
 * Ports:
-*   isum           the summed copies a*I_P + b*I_C (mirror ports isp, isc), into the
+*   isum           the summed copies a*I_P + b*I_C (vcore ports isp, isc), into the
 *                  top of the rdac string
-*   icv            the curvature copy c*I_X, into the rdac string below its taps
-.subckt gotref_core vdd vss isum icv
-xptat vdd vss vg dp dn gotref_ptat
-xamp vdd vss dn dp vg ib gotref_amp
-xctat vdd vss ip ic vgc vgn x r gotref_ctat
-xmirror vdd vss vg vgc vgn ip ic ib isense isum isum icv x r gotref_mirror
-xstartup vdd vss vg isense gotref_startup
+.subckt gotref_core vdd vss isum
+xvcore vdd vdd vdd vdd vss vg vg x x ip ip ik ik c2 c2 c2 ib ib isense isum isum dp
++ gotref_vcore
+xstartup vdd vss vg isense ib dp gotref_startup
 .ends gotref_core

@@ -324,9 +324,13 @@ def test_within_bad():
 def test_check_log():
     gm.check_log("Note: Transient op finished successfully\nvout = 0.4\n")
     gm.check_log("Warning: singular matrix:  check node c\nNote: gmin stepping completed\n")
+    # the warning printed into a model's debug line (interleaved output streams)
+    gm.check_log("OSDI(debug) n.x1.xWarning: singular matrix:  check node x1.n3\n"
+                 "Note: Source stepping completed\n")
     for line in ["Error on line 3 or its substitute:",
                  "binary file error: short read",
                  "singular matrix:  check node c",
+                 "OSDI(debug) n.x1: singular matrix:  check node x1.n3",
                  "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
                  "doanalyses: timestep too small",
                  "run simulation(s) aborted",

@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {gotref_amp: two-stage Miller amplifier of Gotref (architecture §2; review R8, R9).
+T {gotref_amp: two-stage amplifier of Gotref (architecture §2; review R8, R9).
 First stage: PMOS input pair M1, M2 in weak inversion (n-well tied to the common
 source ib, which is fed by the mirror's tail copy), NMOS mirror load M3, M4.
 Second stage: NMOS M6 sinks from a composite PMOS diode M7 (the vg master)
 that holds vg referenced to vdd, so supply ripple stays off every V_SG (R9).
-C1 is the Miller capacitor from o1 to out, with RZ in series (nulling resistor).
+C1 with RZ in series shunts o1 to vss: the dominant pole sits at o1, and o1 stays still
+when vdd moves, so vg follows vdd through the diode M7 (R9).
 In the core: inp = dn, inn = dp (negative feedback through the PTAT pair).
 Stacks at the slow corner (ss, 0.9 V, -40 C; schematic op):
   vdd 0.900 - tail copy (mirror) - ib 0.471 - M1/M2 - n1 0.292 / o1 0.289 - M3/M4 - vss
@@ -90,11 +91,14 @@ N 20 870 100 870 {}
 C {devices/lab_pin.sym} 20 930 0 1 {name=p31 lab=out}
 C {devices/lab_pin.sym} -60 870 0 0 {name=p32 lab=out}
 C {devices/lab_pin.sym} 100 870 0 1 {name=p33 lab=vdd}
-T {Miller capacitor 40 x 40 um (2.4 pF): dominant pole at o1; also holds vg while
-the start-up releases it. RZ 310 kOhm (1200 squares), above 1/gm6 (210 kOhm at tt),
-moves the Miller zero from the right half-plane (310 kHz) into the left:
-loop phase margin 4 deg without it, 65 deg with it at tt} 500 1130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 20 1150 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+T {C1 64 x 64 um (6.1 pF) with RZ 310 kOhm (1200 squares) from o1 to vss: the dominant pole at o1,
+and a zero from RZ that gives back phase at the crossing. Sized on the extracted core: the
+drawn core's wiring capacitance on dp, dn and o1 took 13 deg from the schematic's margin
+(48 x 48 um: 65 deg schematic, 52.7 extracted at tt; 64 x 64 um: 64.1 tt, 60.8 slow, 60.7 at
+ss -40 C 0.9 V with bcs passives, extracted). A Miller capacitor from o1 to vg (the first
+cut) coupled vdd ripple, which vg carries, into o1 and so into M6: PSRR at 1 kHz 34.5 dB at
+ss -40 C against 54.3 dB with the shunt (design note)} 500 1130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 20 1150 0 0 {name=C1 model=cap_cmim w=64u l=64u m=1 spiceprefix=X}
 N 20 1120 20 1090 {}
 N 20 1180 20 1210 {}
 C {devices/lab_pin.sym} 20 1090 0 1 {name=p34 lab=o1}
@@ -103,20 +107,4 @@ C {sg13g2_pr/rppd.sym} 220 1150 0 0 {name=RZ w=0.5u l=600u model=rppd body=vss s
 N 220 1120 220 1090 {}
 N 220 1180 220 1210 {}
 C {devices/lab_pin.sym} 220 1090 0 1 {name=p42 lab=oz}
-C {devices/lab_pin.sym} 220 1210 0 1 {name=p43 lab=out}
-T {estimated wire loads} 500 1380 0 0 0.25 0.25 {}
-C {devices/capa.sym} 20 1400 0 0 {name=CW1 value=5f m=1}
-N 20 1370 20 1340 {}
-N 20 1430 20 1460 {}
-C {devices/lab_pin.sym} 20 1340 0 1 {name=p36 lab=n1}
-C {devices/lab_pin.sym} 20 1460 0 1 {name=p37 lab=vss}
-C {devices/capa.sym} 140 1400 0 0 {name=CW2 value=5f m=1}
-N 140 1370 140 1340 {}
-N 140 1430 140 1460 {}
-C {devices/lab_pin.sym} 140 1340 0 1 {name=p38 lab=o1}
-C {devices/lab_pin.sym} 140 1460 0 1 {name=p39 lab=vss}
-C {devices/capa.sym} 260 1400 0 0 {name=CW3 value=10f m=1}
-N 260 1370 260 1340 {}
-N 260 1430 260 1460 {}
-C {devices/lab_pin.sym} 260 1340 0 1 {name=p40 lab=ib}
-C {devices/lab_pin.sym} 260 1460 0 1 {name=p41 lab=vss}
+C {devices/lab_pin.sym} 220 1210 0 1 {name=p43 lab=vss}

@@ -4,15 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {gotref_ptat: PTAT pair of Gotref (architecture §1, §2; design review R2, R3, R8).
+T {gotref_ptat: PTAT pair of Gotref (architecture §1, §2; design review R2, R3, R8, R10).
 MP1 (1 unit) and MP2 (8 units) share one n-well at vdd and a common gate vg;
 R1 sits under MP2's source, so I_P = V_T*ln(8)/R1 (bulk-referenced, no n).
 Equal loads RLP, RLN turn the two branch currents into dp, dn; the amplifier
 forces dp = dn. Unit = composite (self-cascode) PMOS: XA 4u/2u at the source
 side, XB 16u/0.5u ng=4 at the drain side, common gate (same unit as every copy).
+Equal junctions (R10): when hot, every unit's drain (XB) and inner node (XA drain,
+XB source) leak from the n-well into dn; seven dummy units MPD on dp carry the same
+junctions (their XA long and off, their XB on vg, so the inner node's leak reaches dp
+as it reaches dn); an eighth dummy stands for the leak of MP2's eight sources, which sit
+at s2, 70 mV below their well, and feed dn too. With seven, I_P still rose 1.0 % from
+0.9 to 1.32 V at ff 125 C (0.45 % with eight, 4 % with none; schematic dc sweeps).
 Stacks at the slow corner (ss, 0.9 V, -40 C; schematic op):
-  vdd 0.900 - MP1A - p1 0.848 - MP1B - dp 0.077 - RLP - vss      (I_P 111 nA)
-  vdd 0.900 - R1 - s2 0.851 - MP2A - p2 0.804 - MP2B - dn 0.077 - RLN - vss
+  vdd 0.900 - MP1A - p1 - MP1B - dp 0.077 - RLP - vss      (I_P 111 nA)
+  vdd 0.900 - R1 - s2 0.851 - MP2A - p2 - MP2B - dn 0.077 - RLN - vss
+  vdd 0.900 - MPDA (off) - pd - MPDB - dp       (eight dummies)
   vg 0.479 (V_SG 0.42 V); dp, dn <= 0.20 V at slow (R8); 0.143 V at ss 125 C.
 Junction areas: the kit's subcircuits compute as, ad, ps, pd from w and ng.} -700 -320 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 0 0 0 {name=p1 lab=vdd}
@@ -20,7 +27,7 @@ C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -700 80 0 0 {name=p3 lab=vg}
 C {devices/opin.sym} -700 120 0 0 {name=p4 lab=dp}
 C {devices/opin.sym} -700 160 0 0 {name=p5 lab=dn}
-T {MP1: one composite unit; XA long for matching and output resistance, XB wide and
+T {MP1: one composite unit (XA = MP1A, XB = MP1B); XA long for matching and output resistance, XB wide and
 short so that it stays in weak inversion and holds XA's drain (self-cascode)} 420 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1A w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -30 20 -60 {}
@@ -39,18 +46,19 @@ N 20 120 100 120 {}
 C {devices/lab_pin.sym} 20 180 0 1 {name=p10 lab=dp}
 C {devices/lab_pin.sym} -60 120 0 0 {name=p11 lab=vg}
 C {devices/lab_pin.sym} 100 120 0 1 {name=p12 lab=vdd}
-T {MP2: eight units in the same well (ratio 8 sets ln8 in I_P = V_T*ln8/R1)} 420 360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2A w=4u l=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {MP2: eight units in the same well (ratio 8 sets ln8 in I_P = V_T*ln8/R1); each unit its own
+device (MP2A[7:0], MP2B[7:0]) and its own inner node p2[k], so each gets its own mismatch draw} 420 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2A[7:0] w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 370 20 340 {}
 N 20 430 20 460 {}
 N 20 460 20 490 {}
 N -20 400 -60 400 {}
 N 20 400 100 400 {}
 C {devices/lab_pin.sym} 20 340 0 1 {name=p13 lab=s2}
-C {devices/lab_pin.sym} 20 460 0 1 {name=p14 lab=p2}
+C {devices/lab_pin.sym} 20 460 0 1 {name=p14 lab=p2[7:0]}
 C {devices/lab_pin.sym} -60 400 0 0 {name=p15 lab=vg}
 C {devices/lab_pin.sym} 100 400 0 1 {name=p16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP2B w=16u l=0.5u ng=4 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP2B[7:0] w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 550 20 580 {}
 N -20 520 -60 520 {}
 N 20 520 100 520 {}
@@ -75,19 +83,25 @@ N 220 1020 220 990 {}
 N 220 1080 220 1110 {}
 C {devices/lab_pin.sym} 220 990 0 1 {name=p24 lab=dn}
 C {devices/lab_pin.sym} 220 1110 0 1 {name=p25 lab=vss}
-T {estimated wire loads} 420 1280 0 0 0.25 0.25 {}
-C {devices/capa.sym} 20 1300 0 0 {name=CW1 value=5f m=1}
-N 20 1270 20 1240 {}
-N 20 1330 20 1360 {}
-C {devices/lab_pin.sym} 20 1240 0 1 {name=p26 lab=dp}
-C {devices/lab_pin.sym} 20 1360 0 1 {name=p27 lab=vss}
-C {devices/capa.sym} 140 1300 0 0 {name=CW2 value=5f m=1}
-N 140 1270 140 1240 {}
-N 140 1330 140 1360 {}
-C {devices/lab_pin.sym} 140 1240 0 1 {name=p28 lab=dn}
-C {devices/lab_pin.sym} 140 1360 0 1 {name=p29 lab=vss}
-C {devices/capa.sym} 260 1300 0 0 {name=CW3 value=5f m=1}
-N 260 1270 260 1240 {}
-N 260 1330 260 1360 {}
-C {devices/lab_pin.sym} 260 1240 0 1 {name=p30 lab=s2}
-C {devices/lab_pin.sym} 260 1360 0 1 {name=p31 lab=vss}
+T {MPD: eight dummy composite units on dp (R10): XA 4u/20u with its gate at vdd (off;
+L = 20 um so that its channel passes less than its junction), XB as in MP1 on vg;
+they give dp the junctions of MP2's seven extra units (drain and inner node) and of its
+sources at s2} 420 1380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPDA[7:0] w=4u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1370 20 1340 {}
+N 20 1430 20 1460 {}
+N -20 1400 -60 1400 {}
+N 20 1400 100 1400 {}
+C {devices/lab_pin.sym} 20 1340 0 1 {name=lMPDAs lab=vdd}
+C {devices/lab_pin.sym} 20 1460 0 1 {name=lMPDAd lab=pd[7:0]}
+C {devices/lab_pin.sym} -60 1400 0 0 {name=lMPDAg lab=vdd}
+C {devices/lab_pin.sym} 100 1400 0 1 {name=lMPDAb lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1660 0 0 {name=MPDB[7:0] w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1630 20 1600 {}
+N 20 1690 20 1720 {}
+N -20 1660 -60 1660 {}
+N 20 1660 100 1660 {}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=lMPDBs lab=pd[7:0]}
+C {devices/lab_pin.sym} 20 1720 0 1 {name=lMPDBd lab=dp}
+C {devices/lab_pin.sym} -60 1660 0 0 {name=lMPDBg lab=vg}
+C {devices/lab_pin.sym} 100 1660 0 1 {name=lMPDBb lab=vdd}

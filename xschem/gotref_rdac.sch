@@ -7,9 +7,10 @@ E {}
 T {gotref_rdac: output resistor and one-hot trim taps of Gotref (architecture §2, §3;
 review R4, R7; second review, case 2).
 An rppd string from isum down to vss: the summed copies isp + isc enter at the top
-(isum), the curvature copy icv enters low, between RA and RB, so it flows through RA
-only. Tap k (t0 .. t30, and isum as tap 31) sits at 348 + 4*k mV at tt 27 C, with
-400 mV at code 13 (R4). One NMOS switch per tap joins it to vref; the trim decoder
+(isum) and flow through the whole string (the curvature term rides on isc, design
+review R11). Tap k (t0 .. t30, and isum as tap 31) sits at 340 + 4*k mV at tt 27 C, with
+400 mV at code 15, the centre of the untrimmed spread over process and passives
+(R4, R13: 340-464 mV). One NMOS switch per tap joins it to vref; the trim decoder
 drives tap k high to select it, every other gate low (one-hot, one switch in the path, R7).
 Switch choice (design note): a PMOS switch with only the tap voltage on its gate does
 not turn on at ss, -40 C (R_on ~ 3 GOhm for 0.3u/0.13u); an NMOS with vdd on its gate
@@ -18,30 +19,23 @@ corner (0.52 V; ss, 0.9 V, -40 C), R_on x 2 pF = 4.9 us <= 10 us (0.13 um: 521 M
 gate current 103 pA at ff, 1.32 V, 125 C into a tap about 0.7 MOhm above vss: 0.07 mV
 <= 0.3 mV (single-switch op runs, R7).
 Stacks at the slow corner (ss, 0.9 V, -40 C; schematic op, code 13):
-  isum 0.522 - 31 x RS - t0 - RB - icv 0.237 - RA - vss
+  isum - 31 x RS - t0 - RB - vss   (values in the core's op, architecture §3)
   tap gate 0.900 - switch - vref (V_GS 0.47 V over the tap)
 Junction areas: the kit's subcircuits compute as, ad, ps, pd from w and ng.} -700 -480 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -700 80 0 0 {name=p3 lab=isum}
-C {devices/iopin.sym} -700 120 0 0 {name=p4 lab=icv}
 C {devices/ipin.sym} -700 160 0 0 {name=p5 lab=tap[0..31]}
 C {devices/opin.sym} -700 200 0 0 {name=p6 lab=vref}
-T {RA: 366 kOhm (1442 squares); carries isp + isc + icv, sets the curvature weight} 400 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=RA w=0.5u l=720.9u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 20 -30 20 -60 {}
-N 20 30 20 60 {}
-C {devices/lab_pin.sym} 20 -60 0 1 {name=p7 lab=icv}
-C {devices/lab_pin.sym} 20 60 0 1 {name=p8 lab=vss}
-T {RB: 346 kOhm (1362 squares); places tap 0 at 348 mV} 400 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=RB w=0.5u l=681.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RB: 2963 squares (about 752 kOhm with its ends at tt 27 C); places tap 0 at 340 mV at isp + isc = 452 nA} 400 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=RB w=0.5u l=1481.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 220 20 190 {}
 N 20 280 20 310 {}
 C {devices/lab_pin.sym} 20 190 0 1 {name=p9 lab=t0}
-C {devices/lab_pin.sym} 20 310 0 1 {name=p10 lab=icv}
-T {RS: 31 steps of 10.45 kOhm (43 squares): 4.0 mV at isp + isc = 383 nA (tt 27 C)
+C {devices/lab_pin.sym} 20 310 0 1 {name=p10 lab=vss}
+T {RS: 31 steps of 34.5 squares (about 8.85 kOhm with ends): 4.0 mV at isp + isc = 452 nA (tt 27 C)
 (instance array RS30 .. RS0: RSk from t(k+1) to tk, RS30 from isum to t30)} 400 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=RS[30..0] w=0.5u l=21.59u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=RS[30..0] w=0.5u l=17.26u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 470 20 440 {}
 N 20 530 20 560 {}
 C {devices/lab_pin.sym} 20 440 0 1 {name=p11 lab=isum,t[30..1]}
