@@ -6,7 +6,7 @@
 #               signoff/, the layout rules of our own (make rules), then the pending list
 #   make rules  the drawn core's wide-line spaces and LU.b, measured and judged by
 #               layout/wide_spacing.py (Gotref specification, §13)
-#   make tc-plot  the Vref(T) curve of the tc bench at tt, as doc/vref_tt.png
+#   make tc-plot  the Vref(T) curves of the tc bench at tt, slow and fast, as doc/vref_tt.png
 #   make crossings  each block's shortest bench at the eight crossings of
 #               benches/crossings.toml (outside CI, about 30 minutes), into doc/crossings.md
 #   make layout   the drawn core: build/layout/gotref_vcore.gds and doc/gotref_vcore.png,
@@ -44,9 +44,10 @@ pending:
 
 test: pytest signoff rules pending
 
-tc-plot: all
-	signoff sim signoff/gotref.toml tc --corner tt --samples 0
-	$(PYTHON) benches/tc_plot.py build/signoff/gotref.sim.tc/spec/tc/tt/tc_curve.csv doc/vref_tt.png
+tc-plot: all layout
+	signoff sim signoff/gotref.toml tc --corner tt,slow,fast --samples 0
+	$(PYTHON) benches/tc_plot.py doc/vref_tt.png \
+		$(foreach c,tt slow fast,build/signoff/gotref.sim.tc/spec/tc/$(c)/tc_curve.csv)
 
 # The core's layout script places the kit's PCells, which KLayout loads from the kit.
 layout:

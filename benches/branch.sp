@@ -12,7 +12,7 @@
 * positive. The sink MS in ctat carries MN_C's and MN_C2's currents less the divider's
 * (RDA, RDB) and has no port of its own; it is not read here. The start-up's sense copy
 * carries no current once up (the node sits at vdd) and is no branch. The rdac and the
-* trim logic (code 15) load the mirror as in the macro.
+* trim logic (code 14) load the mirror as in the macro.
 * DC sweep of temperature, 5 C steps; min_na is the least of all branches over the sweep.
 * Every point must show the core running (dp above 30 mV), else nothing is printed.
 .include spice/gotref_vcore.spice
@@ -22,9 +22,9 @@ Vdd vdd 0 {vdd}
 Vddp vdd vddp 0
 Vdda vdd vdda 0
 Vddc vdd vddc 0
-xvcore vdd vddp vdda vddc 0 vg vg x xm ip ipm ik ikm c2 c2m c2 ib ibm isense isp isc dp
+xvcore vdd vddp vdda vddc 0 vg vg x xm ip ipm ik ikm c2 c2m c2 ib ibm isense isp isc dp dn
 + gotref_vcore
-xstartup vdd 0 vg isense ib dp gotref_startup
+xstartup vdd 0 vg isense dp dn gotref_startup
 Vip ipm ip 0
 Vik ikm ik 0
 Vib ibm ib 0
@@ -38,12 +38,12 @@ xrdac vdd 0 isum tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22
 + tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 gotref_trim
-* code 15 = 01111 (400 mV at tt, 27 C)
+* code 14 = 01110 (400 mV at tt, 27 C)
 Rt4 trim4 0 10k
 Rt3 trim3 vdd 10k
 Rt2 trim2 vdd 10k
 Rt1 trim1 vdd 10k
-Rt0 trim0 vdd 10k
+Rt0 trim0 0 10k
 CL vref 0 2p
 .control
 set num_threads=1

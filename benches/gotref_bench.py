@@ -21,7 +21,7 @@ LOGIC = "build/logic/gotref_trim.spice"
 VCORE = "spice/gotref_vcore.spice"
 LEVELS = [VCORE, "spice/gotref_core.spice", "spice/gotref.spice", LOGIC]
 TRIM_BITS = 5
-CODE_NOMINAL = 15          # 400 mV at tt, 27 C: the centre of the untrimmed spread (design note)
+CODE_NOMINAL = 14          # 400 mV at tt, 27 C: the centre of the untrimmed spread (design note)
 N_TAPS = 32
 DP = "v(xdut.xcore.dp)"    # a PTAT branch voltage: above 30 mV while the core runs
 _VCORE_DEF = re.compile(r"^\s*\.subckt\s+gotref_vcore(?=\s|$)", re.IGNORECASE | re.MULTILINE)

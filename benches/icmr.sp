@@ -15,12 +15,12 @@
 .include spice/gotref.spice
 .include build/logic/gotref_trim.spice
 Vdd vdd 0 {vdd}
-* code 15 = 01111 (400 mV at tt, 27 C)
+* code 14 = 01110 (400 mV at tt, 27 C)
 Rt4 trim4 0 10k
 Rt3 trim3 vdd 10k
 Rt2 trim2 vdd 10k
 Rt1 trim1 vdd 10k
-Rt0 trim0 vdd 10k
+Rt0 trim0 0 10k
 xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vref gotref
 CL vref 0 2p
 .control

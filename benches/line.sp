@@ -1,5 +1,5 @@
 * line: Vref against supply from 0.9 to 1.32 V (Gotref specification, §6; row line)
-* Whole circuit at code 15, trim pins strapped through 10 kOhm to the supply, 2 pF on vref.
+* Whole circuit at code 14, trim pins strapped through 10 kOhm to the supply, 2 pF on vref.
 * A DC sweep of the supply; every point must show the core running (dp above 30 mV,
 * Vref between 0.3 and 0.5 V), else nothing is printed and the row fails.
 * line_pct_per_v = |Vref(1.32 V) - Vref(0.9 V)| / mean(Vref) / 0.42 V * 100
@@ -8,12 +8,12 @@
 .include spice/gotref.spice
 .include build/logic/gotref_trim.spice
 Vdd vdd 0 {vdd}
-* code 15 = 01111 (400 mV at tt, 27 C)
+* code 14 = 01110 (400 mV at tt, 27 C)
 Rt4 trim4 0 10k
 Rt3 trim3 vdd 10k
 Rt2 trim2 vdd 10k
 Rt1 trim1 vdd 10k
-Rt0 trim0 vdd 10k
+Rt0 trim0 0 10k
 xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vref gotref
 CL vref 0 2p
 .control

@@ -10,7 +10,7 @@ current injection give the loop gain (gotref_meas.tian_loop_gain) and its margin
        -> MN_C2 -> c2
 The break sits on a port pair of the drawn core gotref_vcore (spice/gotref_vcore.spice,
 which holds the core's wiring): the probe goes from the pair's driver side to its load
-side, every other pair is joined, and the start-up, rdac and trim logic (code 15, 2 pF
+side, every other pair is joined, and the start-up, rdac and trim logic (code 14, 2 pF
 on vref) are attached as in the macro.
 Prints pm_deg (the smallest margin of the three), and pm_LOOP_deg, ugf_LOOP_hz,
 gain_LOOP_db for each.
@@ -30,7 +30,8 @@ BREAKS = {"amp": ("vga", "vg"), "r2": ("xm", "x"), "fvf": ("c2", "ms")}
 PORTS = [("vdd", "vdd"), ("vddp", "vdd"), ("vdda", "vdd"), ("vddc", "vdd"), ("vss", "0"),
          ("vg", "vg"), ("vga", "vg"), ("x", "x"), ("xm", "x"), ("ip", "ip"), ("ipm", "ip"),
          ("ik", "ik"), ("ikm", "ik"), ("c2", "c2"), ("c2m", "c2"), ("ms", "c2"),
-         ("ib", "ib"), ("ibm", "ib"), ("isense", "isense"), ("isp", "isum"), ("isc", "isum"), ("dp", "dp")]
+         ("ib", "ib"), ("ibm", "ib"), ("isense", "isense"), ("isp", "isum"), ("isc", "isum"), ("dp", "dp"),
+         ("dn", "dn")]
 
 
 def core(loop):
@@ -46,7 +47,7 @@ def core(loop):
     ports = " ".join(nets[p] for p, _ in PORTS)
     taps = " ".join(f"tap{k}" for k in range(gb.N_TAPS))
     return f"""xvcore {ports} gotref_vcore
-xstartup vdd 0 {nets['vg']} isense {nets['ib']} {nets['dp']} gotref_startup
+xstartup vdd 0 {nets['vg']} isense {nets['dp']} {nets['dn']} gotref_startup
 xrdac vdd 0 isum {taps} vref gotref_rdac
 xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 {taps} gotref_trim
 {gb.trim_ties(gb.CODE_NOMINAL)}

@@ -1,5 +1,5 @@
 * power: mean supply power of the settled whole circuit (Gotref specification, §6; row power)
-* The supply ramps to vdd in 10 us; trim pins strapped at code 15 through 10 kOhm; 2 pF
+* The supply ramps to vdd in 10 us; trim pins strapped at code 14 through 10 kOhm; 2 pF
 * on vref. Mean supply current over 200-300 us times vdd. The settled Vref must lie
 * between 0.3 and 0.5 V and the core run (dp above 30 mV), else nothing is printed.
 .include spice/gotref_vcore.spice
@@ -7,12 +7,12 @@
 .include spice/gotref.spice
 .include build/logic/gotref_trim.spice
 Vdd vdd 0 pwl(0 0 10u {vdd})
-* code 15 = 01111 (400 mV at tt, 27 C)
+* code 14 = 01110 (400 mV at tt, 27 C)
 Rt4 trim4 0 10k
 Rt3 trim3 vdd 10k
 Rt2 trim2 vdd 10k
 Rt1 trim1 vdd 10k
-Rt0 trim0 vdd 10k
+Rt0 trim0 0 10k
 xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vref gotref
 CL vref 0 2p
 .control

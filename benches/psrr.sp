@@ -1,5 +1,5 @@
 * psrr: supply rejection at 1 kHz, 2 pF on vref (Gotref specification, §6; row psrr)
-* Whole circuit at code 15, trim pins strapped through 10 kOhm to the supply (ripple
+* Whole circuit at code 14, trim pins strapped through 10 kOhm to the supply (ripple
 * reaches them too). 1 V ac on the supply; psrr_1k_db = -20 log |vref / vdd| at 1 kHz.
 * The operating point must show the core running, else nothing is printed.
 .include spice/gotref_vcore.spice
@@ -7,12 +7,12 @@
 .include spice/gotref.spice
 .include build/logic/gotref_trim.spice
 Vdd vdd 0 dc {vdd} ac 1
-* code 15 = 01111 (400 mV at tt, 27 C)
+* code 14 = 01110 (400 mV at tt, 27 C)
 Rt4 trim4 0 10k
 Rt3 trim3 vdd 10k
 Rt2 trim2 vdd 10k
 Rt1 trim1 vdd 10k
-Rt0 trim0 vdd 10k
+Rt0 trim0 0 10k
 xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vref gotref
 CL vref 0 2p
 .control

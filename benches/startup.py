@@ -37,6 +37,9 @@ OFFS = (20e-6, 2e-3)
 FINAL_WINDOW = 10e-6
 V_CROSS = 0.9
 ZERO_STOP = 600e-6
+# rshunt: 1 TOhm from every node to ground (1 pA at 1 V, far below any current the bench
+# or the circuit depends on). Without it ngspice stopped with "timestep too small" at the
+# start of the third power-up (after 2 ms off, nodes near 0 V) on the extracted core.
 # The zero state: the nets held at vdd until t = 0 (as the macro's top names them).
 ZERO_NETS = ("xdut.xcore.vg", "xdut.xcore.xvcore.vgc", "xdut.xcore.isense")
 
@@ -79,7 +82,7 @@ CL vref 0 2p
 .ic {ic}
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 tran 0.5u {ZERO_STOP:.9g}
 wrdata startup_zero.txt v(vref) v(xdut.xcore.vg)
 .endc
@@ -117,7 +120,7 @@ def main():
 CL vref 0 2p
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 tran 0.5u {stop:.9g}
 wrdata startup.txt v(vref) v(vdd)
 .endc

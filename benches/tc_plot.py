@@ -1,8 +1,10 @@
-"""Plot Vref(T) from the tc bench's curve (tc_curve.csv) as a small PNG.
+"""Plot Vref(T) from the tc bench's curves (tc_curve.csv), one per corner, as a small PNG.
 
-usage: tc_plot.py CURVE.csv OUT.png
-Reads the header line the tc bench writes (corner, supply, code) for the title;
-fails on a missing or garbled file, or a sweep that is not -40..125 C in 5 C steps.
+usage: tc_plot.py OUT.png CURVE.csv [CURVE.csv ...]
+Reads the header line that the tc bench writes (corner, supply, code) for each legend
+entry; fails on a missing or garbled file, or a sweep that is not -40..125 C in 5 C
+steps. The title names the view the curves come from (the tc bench simulates the
+extracted core).
 """
 
 import sys
@@ -15,7 +17,8 @@ import numpy as np  # noqa: E402
 import gotref_meas as gm  # noqa: E402
 
 
-def main(src, out):
+def read_curve(src):
+    """(label, temperatures, Vref) of one tc bench curve."""
     with open(src) as f:
         head = f.readline().strip()
         if not head.startswith("# tc bench") or f.readline().strip() != "temp_c,vref_v":
@@ -27,22 +30,30 @@ def main(src, out):
     except (ValueError, IndexError):
         raise gm.BadDataError(f"{src}: garbled row") from None
     gm.check_sweep(t)
-    tc = gm.box_tc_ppm(t, v)
-    fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=110)
-    ax.plot(t, v * 1e3, "o-", ms=3, lw=1.2)
+    return head[len("# tc bench, "):], t, v
+
+
+def main(out, sources):
+    if not sources:
+        raise gm.BadDataError("no curve given")
+    fig, ax = plt.subplots(figsize=(5.4, 3.4), dpi=110)
+    for src in sources:
+        label, t, v = read_curve(src)
+        tc = gm.box_tc_ppm(t, v)
+        ax.plot(t, v * 1e3, "o-", ms=2.5, lw=1.1, label=f"{label}: {tc:.1f} ppm/°C")
     ax.set_xlabel("temperature (°C)")
     ax.set_ylabel("Vref (mV)")
-    ax.set_title(f"Gotref Vref(T), schematic, {head[len('# tc bench, '):]}\n"
-                 f"box method {tc:.1f} ppm/°C", fontsize=8)
+    ax.set_title("Gotref Vref(T), tc bench, extracted core (box method)", fontsize=8)
+    ax.legend(fontsize=6)
     ax.grid(True, lw=0.4)
     fig.tight_layout()
     fig.savefig(out)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) < 3:
         sys.exit(__doc__)
     try:
-        main(sys.argv[1], sys.argv[2])
+        main(sys.argv[1], sys.argv[2:])
     except (gm.MeasureError, OSError) as e:
         sys.exit(f"tc_plot: {e}")

@@ -14,7 +14,7 @@ that signoff set; "bcs" or "wcs") rewrites the res and cap library lines of sign
 header in the bench's own copy of it (header_passives_*.spice in the run folder), which
 every deck of the run then includes: the trim search at the process/passive crossings
 (design review R13).
-Prints: code, vref_untrimmed_mv (tap 15, the nominal code), tapK_mv, vref_mv and err_pct (from the
+Prints: code, vref_untrimmed_mv (tap 14, the nominal code), tapK_mv, vref_mv and err_pct (from the
 transient).
 """
 

@@ -2,7 +2,7 @@
 * (Gotref specification, §3, §11: each branch carries at least 100 nA; the row on the
 * drawn block alone in its kind-analog configuration). The core runs with its start-up
 * (the leaf cell, schematic) and the output string's load on isum, drawn here as one rppd
-* resistor of the string's length to tap 15 (about 885 kOhm at tt, 27 C).
+* resistor of about the string's resistance to the nominal tap (about 885 kOhm at tt, 27 C).
 * One operating point; a 0 V ammeter across each port pair reads each feed at ports:
 *   ptat i(vddp)/2, MN_C i(vip), MN_K i(vik), MN_C2 i(vc2), R2 i(vx), the tail halves
 *   i(vib)/2, the copies into the string i(vsp), i(vsc).
@@ -10,9 +10,9 @@
 .include build/xschem/gotref_startup.spice
 Vdd vdd 0 {vdd}
 Vddp vdd vddp 0
-xvcore vdd vddp vdd vdd 0 vg vg x xm ip ipm ik ikm c2 c2m c2 ib ibm isense isp isc dp
+xvcore vdd vddp vdd vdd 0 vg vg x xm ip ipm ik ikm c2 c2m c2 ib ibm isense isp isc dp dn
 + gotref_vcore
-xstartup vdd 0 vg isense ib dp gotref_startup
+xstartup vdd 0 vg isense dp dn gotref_startup
 Vip ipm ip 0
 Vik ikm ik 0
 Vc2 c2m c2 0

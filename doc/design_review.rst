@@ -50,3 +50,15 @@ degrees and oscillated in the trim bench's transient (design note: the R2 V->I l
 ctat oscillated);
 after the fix the three margins are 64.8, 65.2 and 78.9 degrees at tt. Kept as goals on
 loop.pm_r2_deg and loop.pm_r3_deg (at least 55 degrees).
+
+Since then (the round that answers design review R10-R16)
+---------------------------------------------------------
+Case 2: the curvature copy (icv) and its line (vgn) are gone with the curvature path of
+R11 (the correction now rides on I_C, design note "The curvature copy did no useful
+work"); the rows kept are branch.isp_na and branch.isc_na. Case 3: built. gotref_vcore
+(spice/gotref_vcore.spice) holds exactly ptat, amp, mirror and ctat, is drawn by
+layout/gotref_vcore.py and checked in signoff/gotref_vcore.toml (DRC, LVS, extraction),
+and every bench of signoff/gotref.toml simulates its extraction. Case 5: the R3 loop is
+gone; the loop bench breaks the amplifier's loop, the R2 loop and the new follower loop
+of ctat (MN_C2's drain to the sink MS), each on a port pair of gotref_vcore; rows
+loop.pm_r2_deg and loop.pm_fvf_deg.

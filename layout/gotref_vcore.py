@@ -158,7 +158,7 @@ CAP = {
 
 # Ports, in the order of spice/gotref_vcore.spice.
 PORTS = ("vdd vddp vdda vddc vss vg vga x xm ip ipm ik ikm c2 c2m ms ib ibm "
-         "isense isp isc dp").split()
+         "isense isp isc dp dn").split()
 
 # --------------------------------------------------------------------------------------
 # Layout plumbing

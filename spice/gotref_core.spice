@@ -8,13 +8,14 @@
 *   c2             I_C into MN_C2, which also drives the sink MS (ms)
 *   x              top of R2, fed by the mirror (the R2 loop closes here)
 *   ib             amplifier tail; isense start-up sense node
-*   dp             the MP1 branch of ptat, which the start-up's kick also pulls
-* Inner nets of gotref_vcore: dn, vgc (probe as v(...xcore.xvcore.dn)).
+*   dp, dn         the branches of ptat; the start-up's kick also pulls dp, and it puts
+*                  equal off devices on both
+* Inner net of gotref_vcore: vgc (probe as v(...xcore.xvcore.vgc)).
 * Ports:
 *   isum           the summed copies a*I_P + b*I_C (vcore ports isp, isc), into the
 *                  top of the rdac string
 .subckt gotref_core vdd vss isum
-xvcore vdd vdd vdd vdd vss vg vg x x ip ip ik ik c2 c2 c2 ib ib isense isum isum dp
+xvcore vdd vdd vdd vdd vss vg vg x x ip ip ik ik c2 c2 c2 ib ib isense isum isum dp dn
 + gotref_vcore
-xstartup vdd vss vg isense ib dp gotref_startup
+xstartup vdd vss vg isense dp dn gotref_startup
 .ends gotref_core

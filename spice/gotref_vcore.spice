@@ -24,11 +24,13 @@
 *   isc      the b*I_C copy into the output string (it carries the curvature term)
 *   dp       the MP1 branch of ptat (an amplifier input): the start-up's kick pulls it
 *            down while it pulls vg, so that the amplifier turns M6 on (design note)
+*   dn       the MP2 branch of ptat (the other amplifier input): the start-up puts the
+*            same, always-off devices on it, so that dp and dn see equal junctions
 *
-* Inner nets (probed as v(...xvcore.NET)): dn (the MP2 branch, held equal to dp by the
-* amplifier: inp = dn, inn = dp), vgc (the CTAT gate line, from the master in ctat).
+* Inner net (probed as v(...xvcore.vgc)): vgc, the CTAT gate line from its master in ctat.
+* The amplifier holds dp = dn (inp = dn, inn = dp).
 .subckt gotref_vcore vdd vddp vdda vddc vss vg vga x xm ip ipm ik ikm c2 c2m ms ib ibm
-+ isense isp isc dp
++ isense isp isc dp dn
 xptat vddp vss vg dp dn gotref_ptat
 xamp vdda vss dn dp vga ib gotref_amp
 xctat vddc vss ip ik vgc c2 x ms gotref_ctat

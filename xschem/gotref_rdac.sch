@@ -8,9 +8,9 @@ T {gotref_rdac: output resistor and one-hot trim taps of Gotref (architecture §
 review R4, R7; second review, case 2).
 An rppd string from isum down to vss: the summed copies isp + isc enter at the top
 (isum) and flow through the whole string (the curvature term rides on isc, design
-review R11). Tap k (t0 .. t30, and isum as tap 31) sits at 340 + 4*k mV at tt 27 C, with
-400 mV at code 15, the centre of the untrimmed spread over process and passives
-(R4, R13: 340-464 mV). One NMOS switch per tap joins it to vref; the trim decoder
+review R11). Tap k (t0 .. t30, and isum as tap 31) sits at 344 + 4*k mV at tt 27 C, with
+400 mV at code 14, where the codes chosen at the process and passive crossings
+(2 at ss with bcs passives, 29 at ff with wcs) are centred (R4, R13: 344-468 mV). One NMOS switch per tap joins it to vref; the trim decoder
 drives tap k high to select it, every other gate low (one-hot, one switch in the path, R7).
 Switch choice (design note): a PMOS switch with only the tap voltage on its gate does
 not turn on at ss, -40 C (R_on ~ 3 GOhm for 0.3u/0.13u); an NMOS with vdd on its gate
@@ -18,7 +18,7 @@ does. L = 0.5 um (lower V_TH than 0.13 um): R_on 2.45 MOhm at the highest tap of
 corner (0.52 V; ss, 0.9 V, -40 C), R_on x 2 pF = 4.9 us <= 10 us (0.13 um: 521 MOhm);
 gate current 103 pA at ff, 1.32 V, 125 C into a tap about 0.7 MOhm above vss: 0.07 mV
 <= 0.3 mV (single-switch op runs, R7).
-Stacks at the slow corner (ss, 0.9 V, -40 C; schematic op, code 13):
+Stacks at the slow corner (ss, 0.9 V, -40 C; schematic op):
   isum - 31 x RS - t0 - RB - vss   (values in the core's op, architecture §3)
   tap gate 0.900 - switch - vref (V_GS 0.47 V over the tap)
 Junction areas: the kit's subcircuits compute as, ad, ps, pd from w and ng.} -700 -480 0 0 0.3 0.3 {}
@@ -27,8 +27,8 @@ C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -700 80 0 0 {name=p3 lab=isum}
 C {devices/ipin.sym} -700 160 0 0 {name=p5 lab=tap[0..31]}
 C {devices/opin.sym} -700 200 0 0 {name=p6 lab=vref}
-T {RB: 2963 squares (about 752 kOhm with its ends at tt 27 C); places tap 0 at 340 mV at isp + isc = 452 nA} 400 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=RB w=0.5u l=1481.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RB: 2998 squares (about 761 kOhm with its ends at tt 27 C); places tap 0 at 344 mV at isp + isc = 452 nA} 400 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=RB w=0.5u l=1498.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 220 20 190 {}
 N 20 280 20 310 {}
 C {devices/lab_pin.sym} 20 190 0 1 {name=p9 lab=t0}

@@ -15,19 +15,19 @@ L 4 -100 -30 -80 -30 {}
 L 4 -100 30 -80 30 {}
 L 4 80 -10 100 -10 {}
 L 4 80 10 100 10 {}
-L 4 80 30 100 30 {}
 L 4 80 -30 100 -30 {}
+L 4 -100 -10 -80 -10 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=vdd dir=inout}
 B 5 -102.5 27.5 -97.5 32.5 {name=vss dir=inout}
 B 5 97.5 -12.5 102.5 -7.5 {name=vg dir=inout}
 B 5 97.5 7.5 102.5 12.5 {name=isense dir=inout}
-B 5 97.5 27.5 102.5 32.5 {name=ib dir=inout}
 B 5 97.5 -32.5 102.5 -27.5 {name=dp dir=inout}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=dn dir=inout}
 T {vdd} -75 -36 0 0 0.2 0.2 {}
 T {vss} -75 24 0 0 0.2 0.2 {}
 T {vg} 75 -16 0 1 0.2 0.2 {}
 T {isense} 75 4 0 1 0.2 0.2 {}
-T {ib} 75 24 0 1 0.2 0.2 {}
 T {dp} 75 -36 0 1 0.2 0.2 {}
+T {dn} -75 -16 0 0 0.2 0.2 {}
 T {@symname} 0 -70 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 55 0 0 0.25 0.25 {hcenter=true}

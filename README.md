@@ -3,90 +3,126 @@
 Gotref is an always-on 400 mV voltage reference hard macro on IHP SG13G2, for the
 sleep-state supply monitor and wake logic of an optical-link transceiver (Gotref
 specification, §1). It is MOS-only, with every device in weak inversion: a PTAT current
-from a ratioed PMOS pair over R1, a CTAT current from the gate-source voltage of a
-weak-inversion NMOS over R2, and a curvature current from a ratioed (8:1) NMOS pair, one
-carrying the PTAT and one the CTAT current, whose gate-source difference carries a
-T·lnT term over R3 that cancels the bend of the CTAT device. The three currents sum
-into a poly (rppd) output string with 32 one-hot taps (5-bit trim on pins, about 4 mV a
-step, 400 mV at code 13). Supply 0.9 to 1.32 V, -40 to 125 °C, 2 pF load.
+from a ratioed PMOS pair over R1, and a CTAT current from the gate-source voltage of a
+weak-inversion NMOS (MN_C) over R2. The curvature term follows the MOS-only
+curvature-compensated reference paper (§2.1): a ratioed (1:8) NMOS pair, the unit device
+carrying the PTAT and the eight-unit one the CTAT current, gives a gate-source difference
+r = n·V_T·ln(8·I_P/I_C) whose T·lnT term is convex; 3/4 of it lifts MN_C's source, so the
+CTAT current I_C = (V_GS(MN_C) + V(rt))/R2 carries the correction against the concave bow
+of V_GS. Copies of the two currents sum into a poly (rppd) output string with 32 one-hot
+taps (5-bit trim on pins, about 4 mV a step, 400 mV at code 14). Supply 0.9 to 1.32 V,
+-40 to 125 °C, 2 pF load.
 
 ```
-      vdd ─────────────────────────────────────────────────────────────────────
-   ┌─────────┐ vg ┌──────────────────────────────┐ isp, isc ┌───────────┐
-   │ startup ├───►│ mirror: composite copies of  ├─────────►│ rdac:     ├──► vref
-   └───▲─────┘    │ vg, vgc, vgn, each its port  ├─────────►│ rppd      │    (2 pF)
-       │ isense   └─┬─────┬──────┬───────┬───────┘ icv (low │ string,   │
-       └────────────┘     │ib    │ip, ic │x, r, vgn  in the │ 32 NMOS   │
-   ┌────────┐ dp,dn ┌─────┴──┐ ┌─┴───────┴────────┐ string) │ tap       │
-   │  ptat  ├──────►│  amp   │ │ ctat: MN_C, R2,  │          │ switches  │
-   │ MP1:MP2│◄─ vg ─┤ Miller │ │ MN_K:MN_C2, R3,  │          └─────▲─────┘
-   └────────┘       └────────┘ │ vgc master       │   ┌──────────┐ │ tap[31:0]
-                               └─ vgc, vgn ───────┘   │ trim:    ├─┘ one-hot,
-                                                       │ 5-to-32  │   active high
-                                        trim[4:0] ────►│ std cells│
-                                                       └──────────┘
+      vdd ──────────────────────────────────────────────────────────────────
+   ┌─────────┐ vg, dp, dn ┌───────────────────── gotref_vcore (drawn) ──┐
+   │ startup ├───────────►│ ┌──────────────────────────┐ isp, isc       │ ┌────────┐
+   └───▲─────┘            │ │ mirror: composite copies ├────────────────┼►│ rdac:  ├─► vref
+       │ isense           │ │ of vg and vgc, each its  │                │ │ rppd   │   (2 pF)
+       └──────────────────┼─┤ own port                 │                │ │ string,│
+                          │ └─┬──────┬──────┬──────────┘                │ │ 32 NMOS│
+                          │   │ib    │ip, ik│x, c2                      │ │ taps   │
+                          │ ┌─┴────┐ ┌┴─────┴───────────────────┐       │ └───▲────┘
+                          │ │ amp  │ │ ctat: MN_C (source at rt),│       │     │ tap[31:0]
+                          │ │shunt │ │ R2, MN_K:MN_C2, sink MS,  │       │ ┌───┴──────┐
+                          │ │comp. │ │ RDA/RDB, vgc master       │       │ │ trim:    │
+                          │ └─┬────┘ └───────────────────────────┘       │ │ 5-to-32  │◄ trim[4:0]
+                          │ ┌─┴─────────┐ dp, dn                         │ │ std cells│
+                          │ │ptat MP1:MP2├──► amp                        │ └──────────┘
+                          │ └───────────┘                                │
+                          └──────────────────────────────────────────────┘
 ```
 
-Leaf cells are xschem schematics (xschem/), the levels above are SPICE
-(spice/gotref_core.spice, spice/gotref.spice), the trim decoder is SystemVerilog
-(rtl/gotref_trim.sv) synthesised by Yosys into the kit's standard cells and simulated
-as their transistors. Top ports: `vdd vss trim4 trim3 trim2 trim1 trim0 vref`.
+Leaf cells are xschem schematics (xschem/); the levels above are SPICE
+(spice/gotref_vcore.spice, the drawn core: ptat, amp, mirror and ctat; spice/gotref_core.spice,
+that core and the start-up; spice/gotref.spice, the top). The core is drawn by one KLayout
+script, layout/gotref_vcore.py (picture below), and every bench simulates its extraction;
+the start-up, the output string and the trim logic stay schematic. The trim decoder is
+SystemVerilog (rtl/gotref_trim.sv) synthesised by Yosys into the kit's standard cells and
+simulated as their transistors. Top ports: `vdd vss trim4 trim3 trim2 trim1 trim0 vref`.
 
 ## Results
 
-Every figure below comes from the **schematic** (no part is drawn yet), from one run of
-`signoff run signoff/gotref.toml` on 2026-12-25 (its table: build/signoff/gotref/spec/
-table.md). Corners: tt (tt, 1.0 V, 27 °C), slow (ss, 0.9 V, -40 °C, resistors and
-capacitors wcs), fast (ff, 1.32 V, 125 °C, bcs). Rows not met stand on signoff/pending.
+Every figure below comes from one run of `signoff run signoff/gotref.toml` on 2026-12-25
+(its tables: build/signoff/gotref/spec/table.md and values.csv), with gotref_vcore **extracted**
+from its layout (capacitance, parasitics "c") and the start-up, the output string and the
+trim logic as **schematic**; signoff calls such a run "on the schematic" since part of it is.
+Corners: tt (tt, 1.0 V, 27 °C), slow (ss, 0.9 V, -40 °C, resistors and capacitors wcs), fast
+(ff, 1.32 V, 125 °C, bcs). The run ends SIGNOFF OPEN: the rows not met are the model's and the
+trim logic's, which are not built yet (signoff/pending).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| function_tt: trimmed error at 27 °C, 1.0 V (trim.err_pct) | ≤ 0.75 % | 0.349 % (code 12) | | | met |
-| function: trimmed error at each corner (trim.err_pct) | ≤ 0.75 % | 0.349 % (code 12) | 0.511 % (code 4) | 0.305 % (code 21) | met |
-| trimmed_accuracy: 30 mismatch samples, tt (trim.err_pct) | ≤ 0.75 % | worst 0.525 % | | | met (mismatch understated, see pending) |
-| untrimmed_spread (trim.vref_untrimmed_mv, stretch) | reported | 403.2 mV mean, σ 8.2 mV, 3σ 25.2 mV | | | reported |
-| tc: box method, trimmed at 27 °C (tc.tc_ppm) | ≤ 150 ppm/°C | 93.1 | 215.5 | 288.8 | missed at slow, fast; needs the extracted core |
-| tc_stretch (tc.tc_ppm) | ≤ 80 ppm/°C | 93.1 | 215.5 | 288.8 | missed (stretch) |
-| line, 0.9 to 1.32 V (line.line_pct_per_v) | ≤ 1.5 %/V | 0.65 | 0.50 | 5.13 | missed at fast |
-| psrr at 1 kHz, 2 pF (psrr.psrr_1k_db) | ≥ 35 dB | 43.7 | 42.9 | 34.2 | missed at fast |
-| startup, 10 µs / 1 ms ramps (startup.settle_us) | ≤ 200 µs | 16.2 / 0 | 125.5 / 0 | 10.0 / 128.0 | met |
-| phase_margin: the smallest of amp, R2 and R3 loops (loop.pm_deg) | ≥ 55° | 64.8 | 58.1 | 60.0 | met |
-| power at 1.0 V, 27 °C (power.power_uw) | ≤ 2.5 µW | 2.43 | | | met |
-| amp_input_range (icmr.margin_mv) | ≥ 0 mV | 80.2 | 78.7 | 84.9 | met |
-| branch_current, -40 to 125 °C (branch.min_na) | ≥ 100 nA | 111.6 | 111.4 | 66.8 | missed at fast |
+| function_tt: trimmed error at 27 °C, 1.0 V (trim.err_pct) | ≤ 0.75 % | 0.496 % (code 14) | | | met |
+| function: trimmed error at each corner (trim.err_pct) | ≤ 0.75 % | 0.496 % (code 14) | 0.251 % (code 4) | 0.441 % (code 26) | met |
+| trimmed_accuracy: 30 mismatch samples, tt, every unit its own device (trim.err_pct) | ≤ 0.75 % | worst 0.482 % (sample 5, code 11; codes 9-22) | | | met |
+| untrimmed_spread (trim.vref_untrimmed_mv at code 14, stretch) | reported | mean 394.7 mV, ±3σ 364.3-425.2 mV (3σ 30.5 mV) beside the 124 mV range | | | reported |
+| tc: box method, trimmed at 27 °C (tc.tc_ppm) | ≤ 150 ppm/°C | 112.8 | 109.2 | 80.4 | met |
+| tc_stretch (tc.tc_ppm) | ≤ 80 ppm/°C | 112.8 | 109.2 | 80.4 | missed (stretch) |
+| line, 0.9 to 1.32 V (line.line_pct_per_v) | ≤ 1.5 %/V | 0.37 | 0.28 | 1.33 | met |
+| psrr at 1 kHz, 2 pF (psrr.psrr_1k_db) | ≥ 35 dB | 55.3 | 54.1 | 46.1 | met |
+| startup, 10 µs / 1 ms ramps (startup.settle_us) | ≤ 200 µs | 31.7 / 0 | 61.0 / 0 | 14.4 / 0 | met |
+| phase_margin: the smallest of the amplifier, R2 and follower loops (loop.pm_deg) | ≥ 55° | 63.3 | 60.0 | 80.0 | met |
+| power at 1.0 V, 27 °C (power.power_uw) | ≤ 2.5 µW | 2.19 | | | met |
+| amp_input_range (icmr.margin_mv) | ≥ 0 mV | 80.2 | 78.7 | 74.3 | met |
+| branch_current, -40 to 125 °C (branch.min_na) | ≥ 100 nA | 123.5 | 110.7 | 138.9 | met |
 | model_agreement (model.err_mv) | ≤ 1 mV | | | | not built |
 | logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | 0 / ≥ 0 | | | | not built |
 
-The project's own rows (the second review's cases, signoff/gotref.toml):
+The project's own rows (signoff/gotref.toml), same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| startup_rearm_short: power-up after 20 µs off, 10 µs / 1 ms | ≤ 200 µs | 13.7 / 0 | 16.6 / 0 | 10.0 / 128.0 |
-| startup_rearm_long: power-up after 2 ms off, 10 µs / 1 ms | ≤ 200 µs | 13.3 / 0 | 114.0 / 0 | 10.0 / 128.0 |
-| startup_final: first power-up's final Vref at the best code | 397-403 mV | 398.6 | 398.0 | 401.2 |
-| copy_isp, copy_isc, copy_icv: summed copies at their own ports | ≥ 100 nA | 162.3, 118.3, 111.6 | 146.0, 146.1, 157.4 | 182.0, 95.1, 66.8 |
-| loop_r2, loop_r3: the V→I loops of ctat | ≥ 55° | 65.2, 78.9 | 58.1, 77.7 | 72.7, 91.3 |
+| startup_rearm_short: power-up after 20 µs off, 10 µs / 1 ms | ≤ 200 µs | 14.3 / 0 | 19.5 / 0 | 13.3 / 0 |
+| startup_rearm_long: power-up after 2 ms off, 10 µs / 1 ms | ≤ 200 µs | 23.3 / 0 | 23.2 / 0 | 14.4 / 0 |
+| startup_final: first power-up's final Vref at the best code | 397-403 mV | 398.0 | 399.0 | 398.2 |
+| startup_zero: from the zero state, supply up (design review R14) | ≤ 200 µs | 88.3 | 123.3 | 29.2 |
+| copy_isp, copy_isc: the copies into the string at their own ports | ≥ 100 nA | 123.6, 235.4 | 110.8, 263.8 | 139.4, 213.6 |
+| loop_r2, loop_fvf: the local loops of ctat | ≥ 55° | 71.2, 90.3 | 65.4, 89.7 | 80.0, 124.1 |
+| trim_code_crossings: best code at 27 °C, 1.0 V, passives bcs / wcs (design review R13) | 2..29 | | 2 / 4 | 26 / 29 |
 
-Vref(T) at tt, code 12, from the tc bench (schematic; doc/vref_tt.png, made by
-`make tc-plot` with benches/tc_plot.py), showing the S-shape of the curvature-corrected
-reference: rise to 398.6 mV near 25 °C, fall to 392.5 mV near 105 °C, upturn to 398.2 mV
-at 125 °C.
+The drawn core, `signoff run signoff/gotref_vcore.toml` (same day): DRC 0 errors in the
+kit's KLayout deck (which also ran M1.e, Mn.e, Mn.f, LU.b and TM2.bR), LVS match, extraction
+done; 178.1 x 180.1 µm (32,064 µm², row area ≤ 40,000 µm²); core_branch, the least feed at the
+core's own ports with its start-up and a string load: 110.7 nA (slow). The specification's
+rules of our own (§13), measured on the GDS by layout/wide_spacing.py and judged by
+`make rules`: space beside wide Metal1 12.04 µm (≥ 0.22), wide Metal4 6.045 µm and wide
+Metal5 2.30 µm (≥ 0.24), Metal5 past 10 µm 29.6 µm (≥ 0.6), LU.b 5.2 µm (≤ 20); no wide
+Metal2, Metal3 or TopMetal2. signoff can't hold these as rows (its benches must simulate),
+so they stand on signoff/pending with a 'tool:' reason, and `make rules` holds them in CI.
+The crossings of the specification (§12) are in doc/crossings.md (`make crossings`).
 
-![Vref(T) at tt](doc/vref_tt.png)
+Vref(T) at the three corners, trimmed at 27 °C, from the tc bench of the run above
+(extracted core; doc/vref_tt.png, drawn by benches/tc_plot.py from that run's
+tc_curve.csv files, as `make tc-plot` does). It is a bow with a fall above 100 °C, not yet
+the S-shape of a fully corrected reference: the curvature term lifts the cold end by 2.3 to
+2.9 mV against the same circuit without it (design note "The curvature copy did no useful
+work", with both curves), but its size is short of the bow, and above 100 °C the PTAT
+pair's leak balance (eight dummy units, kept for the line row) pulls Vref down (design note
+"The PTAT pair's drain junctions leak unequally when hot").
 
-The supply current at tt, 27 °C is 2.43 µA (power bench, schematic), above the
-specification's "about 1.2 µA": 100 nA or more in every branch at every corner needs
-the CTAT-fed branches high at 27 °C, since they fall by about half when fast and hot
-(177 nA at tt, 27 °C in a schematic op; 93-96 nA at fast in the branch bench, still
-short), and the three summed copies each need their own 100 nA (doc/design_review.rst,
-case 2).
+![Vref(T) at tt, slow and fast](doc/vref_tt.png)
+
+The drawn core (doc/gotref_vcore.png, written by `make layout` from layout/gotref_vcore.py):
+
+![gotref_vcore layout](doc/gotref_vcore.png)
+
+The supply current at tt, 27 °C is 2.19 µA (power bench), above the specification's
+"about 1.2 µA": every branch carries 100 nA or more at every corner, and the CTAT-fed
+branches fall by about a third when fast and hot. The start-up draws its bleeder once up
+(18 to 69 nA over the corners and crossings, single-device operating points).
 
 ## Commands
 
     make sim     # the whole circuit at tt: Vref at each of the 32 codes, the best code,
                  # and the trimmed result confirmed by a transient through the trim pins
     make test    # measurement tests (pytest), then signoff run on every configuration
-                 # in signoff/, then the pending list
+                 # in signoff/, the layout rules of our own (make rules), then the pending list
+    make layout  # the drawn core: build/layout/gotref_vcore.gds and doc/gotref_vcore.png
+    make rules   # wide-line spaces and LU.b of the drawn core, measured and judged
+    make tc-plot # Vref(T) of the tc bench at tt, slow and fast, as doc/vref_tt.png
+    make crossings # each block's shortest bench at the eight crossings of the
+                 # specification (§12), outside CI, into doc/crossings.md
 
 `make` alone builds the netlists of the leaf cells (xschem) and of the trim logic
 (Yosys, then flow/spice_pins.py). `.ci/run` installs what CI uses and calls `make test`.
@@ -98,9 +134,11 @@ signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Files
 
-xschem/ leaf cells; spice/ the levels above; rtl/ and flow/ the trim logic and its
-synthesis; mk/ the Makefile's parts; benches/ the benches (plain ngspice decks, and
-Python command benches for trim, tc, startup and loop, with their measurement code in
-benches/gotref_meas.py); tests/ the measurement tests; signoff/ the configuration, the
-locked limits' copy and the pending list; doc/ the review table (doc/review.md), the
+xschem/ leaf cells; spice/ the levels above; layout/ the core's layout script and the
+rule-measuring script; rtl/ and flow/ the trim logic and its synthesis; mk/ the Makefile's parts; benches/ the benches (plain ngspice decks, and
+Python command benches for trim, tc, startup and loop; benches/crossings.toml the
+crossings' corners, with their measurement code in
+benches/gotref_meas.py); tests/ the measurement tests; signoff/ the configurations
+(gotref.toml for the circuit, gotref_vcore.toml for the drawn core), the locked limits'
+copy and the pending list; doc/ the review table (doc/review.md), the
 second review's cases (doc/design_review.rst), design notes (doc/notes/) and plots.

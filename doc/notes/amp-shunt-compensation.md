@@ -16,3 +16,6 @@ crossing. Scratch runs of the schematic: PSRR at 1 kHz 53.7 dB tt, 54.3 dB ss -4
 0.9 V, 42.9 dB ff 125 C 1.32 V; amplifier loop margin 66.4 deg tt, 65.6 slow, 79.9 fast,
 62.6 at ss -40 C 0.9 V with bcs passives, 76.8 at ss 125 C 0.9 V, 79.1 at ff 125 C 0.9 V.
 The signed figures are the psrr and loop benches' (README).
+On the extracted core the wiring capacitance on dp, dn and o1 took 13 deg from those margins
+(48 x 48 um: 52.7 deg at tt, extracted); C1 is now 64 x 64 um (6.1 pF): 63.3 deg tt, 60.0 slow,
+80.0 fast in the signoff run of README.

@@ -1,4 +1,4 @@
-# The start-up does not fire from the zero state (open)
+# The start-up did not fire from the zero state
 
 **Symptom.** Gotref design review, R14 and R15: with the supply already up and the gate lines
 and the sense node at vdd, the core stays off. The startup bench has that case (bench parameter
@@ -71,8 +71,42 @@ No candidate was run through signoff, and the ramp cases and the trim bench were
 of them. The removal check of R15 was not run either (the zero state fails at tt with the cell
 as it is). The cell is left as it is.
 
-**Open.** A current for the kick and the bleeder that follows I_P across the corners (B shows
-the scheme works where I_K < I_B < I_P holds); a sense of "core off" that the fast corner's copy
-leakage can't hold high; a snap on isense (hysteresis with a faster edge) so that the transient
-never crosses the inverter's threshold slowly. Until then startup_zero misses at tt and slow,
-and the present core misses the startup row at slow (no power-up starts) and at tt (1 ms ramp).
+**Fix (landed).** Three changes to the start-up, which gains two ports (dp, dn, nets of the
+drawn core's port list):
+- a bleeder MB (one 0.15u/480u NMOS, gate at vdd) from isense to vss. In the zero state it
+  empties CS and the kick fires; once up the sense copy (I_P, 110-300 nA) holds isense at vdd
+  against it, so it is the start-up's only current: 18-69 nA over the corners and crossings
+  (single-device operating points; at ff 125 C its gate current outweighs its channel and it
+  sinks nothing, and there the core starts from its own leakage). A stack of eight 60u
+  devices in its place left floating inner nodes, and ngspice stopped with "timestep too
+  small" at the third power-up.
+- MDA, MDB (two 1u/1u in series) pull dp down while en is high, with an always-off twin
+  (MDDA, MDDB) on dn for equal junctions (design review R10). With the shunt-compensated
+  amplifier (design note "PSRR lost through the Miller capacitor"), C1 no longer holds vg
+  when the kick ends: during the kick MP1 was overdriven (dp 0.37 V, dn 0.09 V at ss -40 C),
+  the amplifier drove o1 to zero, and o1 recharged C1 (6.1 pF) at a few nA/us, so the core
+  fell back when the kick ended and no power-up at slow came up (final Vref 0.09 mV, the
+  first cut's cell on the present core). Pulling dp down makes the amplifier charge o1
+  during the kick. One 2u/1u device leaked enough from dp at ff 125 C to take the amplifier
+  loop from 84 to 46 deg; without the twin on dn the fast corner's line went to 1.93 %/V.
+- CS 40 x 40 um (2.4 pF), so that the kick outlasts o1's charge.
+A trickle into the amplifier's tail (two 0.15u/40u PMOS, gates at vss) was tried first and
+started the core from the zero state at every corner, but its supply-dependent current
+moved the amplifier's offset: line at fast 2.24 %/V against 1.34 without it (line bench,
+scratch edit of the netlist). It is not kept.
+
+Runs (`signoff run signoff/gotref.toml`, 2026-12-25, extracted core, the rest schematic;
+settle from vdd crossing 0.9 V, or from t = 0 in the zero state):
+
+| corner | 10 us ramp: first / 20 us off / 2 ms off | 1 ms ramp | zero state | final |
+|---|---|---|---|---|
+| tt | 31.7 / 14.3 / 23.3 us | 0 / 0 / 0 us | 88.3 us | 398.0 mV (code 14) |
+| slow | 61.0 / 19.5 / 23.2 us | 0 / 0 / 0 us | 123.3 us | 399.0 mV (code 4) |
+| fast | 14.4 / 13.3 / 14.4 us | 0 / 0 / 0 us | 29.2 us | 398.2 mV (code 26) |
+
+(0 us: Vref is already within 1 % of its final value when the slow ramp crosses 0.9 V.)
+The crossings are in doc/crossings.md. The startup bench adds rshunt = 1e12 (1 pA/V per
+node) to its transients: without it ngspice stopped with "timestep too small" at the start
+of the third power-up on the extracted core.
+The case can fail (design review R15): the tt zero-state deck of that run, with the bleeder
+MB deleted from its netlist by hand (a scratch copy, not kept), ends at 0.80 mV.

@@ -26,10 +26,11 @@ and ff with 4 um against 59) and cannot reach the plan's 22 mV: the spread is th
 threshold's, not the short channel's. The gate-source difference r feeds back (a higher
 I_C lowers r and x) but only by about 7 %.
 
-**Fix.** 0.13 um is kept, and 400 mV now sits at code 15 (taps 340 + 4 k mV), the centre
-of the spread, instead of 13. The trim bench's searches at 27 C, 1.0 V, on the schematic
-(scratch run of its operating point): code 2 at ss bcs (tap 15 at 458.7 mV, step 4.62 mV),
-4 at ss wcs, 26 at ff bcs, 29 at ff wcs (tap 15 at 350.3 mV, step 3.52 mV). The rows of
-the project's own (codes inside 2..29) hold, at their ends; the plan's budget (process and
+**Fix.** 0.13 um is kept, and 400 mV now sits at code 14 (taps 344 + 4 k mV) instead of 13,
+where the codes chosen at the four crossings are centred in the range. First tried at code
+15 from scratch operating points of the schematic core (codes 2, 4, 26, 29); on the extracted
+core the trim bench's searches gave 3, 5, 27 and 30 at code 15 (signoff run, 2026-12-25), one
+past the row's end at ff with wcs passives; at code 14 they are 2, 4, 26 and 29. The rows of the
+project's own (codes inside 2..29) hold, at their ends; the plan's budget (process and
 passives within 22 mV, with 3-sigma mismatch within 58 mV) does not: process and passives
-alone take +59/-50 mV. That is on signoff/pending.
+alone take about +59/-50 mV, and the mismatch run's 3-sigma is 30 mV (README).
