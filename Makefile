@@ -24,7 +24,7 @@ include mk/logic.mk
 sim: all
 	signoff sim signoff/gotref.toml trim --corner tt --samples 0
 
-pytest:
+pytest: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration, whole; the last line of each run is its verdict. The drawn core's
