@@ -56,15 +56,17 @@ def main(argv):
         "",
         "Generated file: written by benches/crossings_table.py from one run of `make crossings`;"
         " do not edit, run it again.",
-        f"Run finished {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')}; command:",
+        f"Run's output last written {datetime.datetime.fromtimestamp(stdout_file.stat().st_mtime).strftime('%Y-%m-%d %H:%M')}; command:",
         "",
         f"    {command}",
         "",
         "Each block's shortest bench once at the crossings of the specification's ranges"
         " (benches/crossings.toml: ss -40 C 0.9 V, ss 125 C 0.9 V, ff 125 C 0.9 V, ff -40 C"
         " 1.32 V, each with its process's own passives and with the opposite ones), every row"
-        " of signoff/gotref.toml on those benches judged there. Figures are from the"
-        " schematic unless the table says otherwise.",
+        " of signoff/gotref.toml on those benches judged there. The drawn core gotref_vcore"
+        " is simulated as extracted from its layout, the start-up, output string and trim"
+        " logic as schematic; signoff calls such a run \"on the schematic\", since part of"
+        " it is.",
         "",
         "## Rows, as signoff judged them",
         "",

@@ -90,7 +90,10 @@ rules of our own (§13), measured on the GDS by layout/wide_spacing.py and judge
 Metal5 2.30 µm (≥ 0.24), Metal5 past 10 µm 29.6 µm (≥ 0.6), LU.b 5.2 µm (≤ 20); no wide
 Metal2, Metal3 or TopMetal2. signoff can't hold these as rows (its benches must simulate),
 so they stand on signoff/pending with a 'tool:' reason, and `make rules` holds them in CI.
-The crossings of the specification (§12) are in doc/crossings.md (`make crossings`).
+The crossings of the specification (§12), one run of `make crossings` on 2026-12-25
+(doc/crossings.md, same views): every row of those benches met at all eight; the least
+margins there are the amplifier loop's 56.0° (ff, -40 °C, 1.32 V, bcs), the R2 loop's 62.4°
+(ss, -40 °C, 0.9 V, bcs) and the input range's 50.6 mV (ff, -40 °C, 1.32 V, wcs).
 
 Vref(T) at the three corners, trimmed at 27 °C, from the tc bench of the run above
 (extracted core; doc/vref_tt.png, drawn by benches/tc_plot.py from that run's

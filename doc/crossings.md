@@ -1,132 +1,130 @@
 # Gotref crossings (Gotref specification, §12)
 
 Generated file: written by benches/crossings_table.py from one run of `make crossings`; do not edit, run it again.
-Run finished 2026-12-25 06:59; command:
+Run's output last written 2026-12-25 10:33; command:
 
     signoff sim -j 2 benches/crossings.toml icmr loop branch startup trim --corner ss_m40_0v90_wcs,ss_125_0v90_wcs,ff_125_0v90_bcs,ff_m40_1v32_bcs,ss_m40_0v90_bcs,ss_125_0v90_bcs,ff_125_0v90_wcs,ff_m40_1v32_wcs --samples 0 --out build/crossings
 
-Each block's shortest bench once at the crossings of the specification's ranges (benches/crossings.toml: ss -40 C 0.9 V, ss 125 C 0.9 V, ff 125 C 0.9 V, ff -40 C 1.32 V, each with its process's own passives and with the opposite ones), every row of signoff/gotref.toml on those benches judged there. Figures are from the schematic unless the table says otherwise.
+Each block's shortest bench once at the crossings of the specification's ranges (benches/crossings.toml: ss -40 C 0.9 V, ss 125 C 0.9 V, ff 125 C 0.9 V, ff -40 C 1.32 V, each with its process's own passives and with the opposite ones), every row of signoff/gotref.toml on those benches judged there. The drawn core gotref_vcore is simulated as extracted from its layout, the start-up, output string and trim logic as schematic; signoff calls such a run "on the schematic", since part of it is.
 
 ## Rows, as signoff judged them
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole circuit on transistors, trim logic included: \|Vref - 400 mV\| / 400 mV at the best code found at 27 C and 1.0 V, confirmed by a transient through the trim pins | at most 0.75 | 0.4496 | % | ff_125_0v90_bcs temp=27 vdd=1.0 | 0.0959 | 0.4496 | met on the schematic |
-| the same at each corner's own process, supply and temperature, with the best code found there: the whole circuit does its job at every corner | at most 0.75 | 0.5395 | % | ss_125_0v90_wcs | 0.0699 | 0.5395 | met on the schematic |
-| from the supply crossing 0.9 V to Vref within 1% of its final value, 2 pF load, for each supply ramp | at most 200 | 125.52 | us | ss_m40_0v90_wcs tramp=10u | 0 | 125.52 | met on the schematic |
-| the amplifier's loop, broken without moving its operating point, 2 pF on Vref | at least 55 | 54.38 | deg | ss_m40_0v90_bcs | 54.38 | 68.37 | missed on the schematic |
-| the amplifier's operating input common mode lies inside its input range by this much; §3 names 0.9 V, slow, -40 C | at least 0 | 50.717 | mV | ff_m40_1v32_wcs | 50.717 | 113.23 | met on the schematic |
-| the least current of any branch from -40 to 125 C | at least 100 | 50.034 | nA | ff_m40_1v32_wcs | 50.034 | 139.92 | missed on the schematic |
-| case 1: the power-up after 20 us off settles within 1 % by 200 us after 0.9 V | at most 200 | 88.564 | us | ss_m40_0v90_bcs tramp=10u | 0 | 88.564 | met on the schematic |
-| case 1: the power-up after 2 ms off settles within 1 % by 200 us after 0.9 V | at most 200 | 114 | us | ss_m40_0v90_wcs tramp=10u | 0 | 114 | met on the schematic |
-| case 2: the a*I_P copy into the output string, at its own mirror port, -40 to 125 C | at least 100 | 144.39 | nA | ff_125_0v90_wcs | 144.39 | 183.65 | met on the schematic |
-| case 2: the b*I_C copy into the output string, at its own mirror port, -40 to 125 C | at least 100 | 73.005 | nA | ff_125_0v90_wcs | 73.005 | 182.78 | missed on the schematic |
-| case 2: the curvature copy, full size, into the string below the taps, -40 to 125 C | at least 100 | 50.034 | nA | ff_m40_1v32_wcs | 50.034 | 205 | missed on the schematic |
-| case 4: the first power-up's final Vref at the corner's best code (the bench also fails any power-up outside 0.75 %) | at least 397, at most 403 | 397.84 | mV | ss_125_0v90_wcs tramp=10u | 397.84 | 401.7 | met on the schematic |
-| case 5: phase margin of the R2 V->I loop of ctat, broken at x | at least 55 | 54.38 | deg | ss_m40_0v90_bcs | 54.38 | 76.34 | missed on the schematic |
-| case 5: phase margin of the R3 V->I loop of ctat, broken at r | at least 55 | 77.65 | deg | ss_m40_0v90_bcs | 77.65 | 90.33 | met on the schematic |
-| design review R14: from the zero state (supply up; vg, vgc, vgn and isense at vdd), Vref within 1 % of its final value, itself within 0.75 % of 400 mV | at most 200 |  | us |  |  |  | not measured |
-| design review R13: the trim search at 27 C, 1.0 V at ss and ff, each with res and cap bcs and wcs: the best code keeps two codes of guard at each end | at least 2, at most 29 | 0 |  | ss_m40_0v90_wcs passives=bcs temp=27 vdd=1.0 | 0 | 26 | missed on the schematic |
+| whole circuit on transistors, trim logic included: \|Vref - 400 mV\| / 400 mV at the best code found at 27 C and 1.0 V, confirmed by a transient through the trim pins | at most 0.75 | 0.47 | % | ss_m40_0v90_wcs temp=27 vdd=1.0 | 0.189 | 0.47 | met on the schematic |
+| the same at each corner's own process, supply and temperature, with the best code found there: the whole circuit does its job at every corner | at most 0.75 | 0.3531 | % | ff_m40_1v32_wcs | 0.1005 | 0.3531 | met on the schematic |
+| from the supply crossing 0.9 V to Vref within 1% of its final value, 2 pF load, for each supply ramp | at most 200 | 61.023 | us | ss_m40_0v90_wcs tramp=10u | 0 | 61.023 | met on the schematic |
+| the amplifier's loop, broken without moving its operating point, 2 pF on Vref | at least 55 | 56.01 | deg | ff_m40_1v32_bcs | 56.01 | 81.31 | met on the schematic |
+| the amplifier's operating input common mode lies inside its input range by this much; §3 names 0.9 V, slow, -40 C | at least 0 | 50.634 | mV | ff_m40_1v32_wcs | 50.634 | 108.74 | met on the schematic |
+| the least current of any branch from -40 to 125 C | at least 100 | 110.71 | nA | ss_m40_0v90_wcs | 110.71 | 138.98 | met on the schematic |
+| case 1: the power-up after 20 us off settles within 1 % by 200 us after 0.9 V | at most 200 | 19.522 | us | ss_m40_0v90_wcs tramp=10u | 0 | 19.522 | met on the schematic |
+| case 1: the power-up after 2 ms off settles within 1 % by 200 us after 0.9 V | at most 200 | 24.779 | us | ff_m40_1v32_wcs tramp=10u | 0 | 24.779 | met on the schematic |
+| case 2: the a*I_P copy into the output string, at its own mirror port, -40 to 125 C | at least 100 | 110.84 | nA | ss_m40_0v90_wcs | 110.84 | 139.42 | met on the schematic |
+| case 2: the b*I_C copy into the output string, at its own mirror port, -40 to 125 C | at least 100 | 167.01 | nA | ff_125_0v90_wcs | 167.01 | 330.57 | met on the schematic |
+| case 4: the first power-up's final Vref at the corner's best code (the bench also fails any power-up outside 0.75 %) | at least 397, at most 403 | 398.52 | mV | ff_m40_1v32_wcs tramp=10u | 398.52 | 400.99 | met on the schematic |
+| case 5: phase margin of the R2 V->I loop of ctat, broken at x | at least 55 | 62.43 | deg | ss_m40_0v90_bcs | 62.43 | 81.31 | met on the schematic |
+| case 5: phase margin of the follower loop of ctat (MN_C2's drain c2 to the sink MS), broken at ms | at least 55 | 87.33 | deg | ss_m40_0v90_bcs | 87.33 | 141.23 | met on the schematic |
+| design review R14: from the zero state (supply up; vg, vgc and isense at vdd), Vref within 1 % of its final value, itself within 0.75 % of 400 mV | at most 200 | 123.27 | us | ss_m40_0v90_wcs state=zero | 31.945 | 123.27 | met on the schematic |
+| design review R13: the trim search at 27 C, 1.0 V at ss and ff, each with res and cap bcs and wcs: the best code keeps two codes of guard at each end | at least 2, at most 29 | 2 |  | ss_m40_0v90_wcs passives=bcs temp=27 vdd=1.0 | 2 | 29 | met on the schematic |
 
 ## Signoff's output
 
 ```
-trim ss_m40_0v90_wcs temp=27 vdd=1.0: tap0_mv=390.22, tap1_mv=394.92, tap2_mv=399.62, tap3_mv=404.32, tap4_mv=409.02, tap5_mv=413.72, tap6_mv=418.42, tap7_mv=423.12, tap8_mv=427.82, tap9_mv=432.52, tap10_mv=437.22, tap11_mv=441.92, tap12_mv=446.62, tap13_mv=451.32, tap14_mv=456.02, tap15_mv=460.72, tap16_mv=465.42, tap17_mv=470.12, tap18_mv=474.82, tap19_mv=479.52, tap20_mv=484.22, tap21_mv=488.92, tap22_mv=493.62, tap23_mv=498.32, tap24_mv=503.02, tap25_mv=507.72, tap26_mv=512.42, tap27_mv=517.12, tap28_mv=521.82, tap29_mv=526.52 and 6 more
-trim ss_125_0v90_wcs temp=27 vdd=1.0: tap0_mv=390.22, tap1_mv=394.92, tap2_mv=399.62, tap3_mv=404.32, tap4_mv=409.02, tap5_mv=413.72, tap6_mv=418.42, tap7_mv=423.12, tap8_mv=427.82, tap9_mv=432.52, tap10_mv=437.22, tap11_mv=441.92, tap12_mv=446.62, tap13_mv=451.32, tap14_mv=456.02, tap15_mv=460.72, tap16_mv=465.42, tap17_mv=470.12, tap18_mv=474.82, tap19_mv=479.52, tap20_mv=484.22, tap21_mv=488.92, tap22_mv=493.62, tap23_mv=498.32, tap24_mv=503.02, tap25_mv=507.72, tap26_mv=512.42, tap27_mv=517.12, tap28_mv=521.82, tap29_mv=526.52 and 6 more
-trim ff_125_0v90_bcs temp=27 vdd=1.0: tap0_mv=309.22, tap1_mv=313.09, tap2_mv=316.96, tap3_mv=320.82, tap4_mv=324.69, tap5_mv=328.56, tap6_mv=332.43, tap7_mv=336.3, tap8_mv=340.17, tap9_mv=344.04, tap10_mv=347.91, tap11_mv=351.78, tap12_mv=355.65, tap13_mv=359.51, tap14_mv=363.38, tap15_mv=367.25, tap16_mv=371.12, tap17_mv=374.99, tap18_mv=378.86, tap19_mv=382.73, tap20_mv=386.6, tap21_mv=390.47, tap22_mv=394.33, tap23_mv=398.2, tap24_mv=402.07, tap25_mv=405.94, tap26_mv=409.81, tap27_mv=413.68, tap28_mv=417.55, tap29_mv=421.42 and 6 more
-trim ff_m40_1v32_bcs temp=27 vdd=1.0: tap0_mv=309.22, tap1_mv=313.09, tap2_mv=316.96, tap3_mv=320.82, tap4_mv=324.69, tap5_mv=328.56, tap6_mv=332.43, tap7_mv=336.3, tap8_mv=340.17, tap9_mv=344.04, tap10_mv=347.91, tap11_mv=351.78, tap12_mv=355.65, tap13_mv=359.51, tap14_mv=363.38, tap15_mv=367.25, tap16_mv=371.12, tap17_mv=374.99, tap18_mv=378.86, tap19_mv=382.73, tap20_mv=386.6, tap21_mv=390.47, tap22_mv=394.33, tap23_mv=398.2, tap24_mv=402.07, tap25_mv=405.94, tap26_mv=409.81, tap27_mv=413.68, tap28_mv=417.55, tap29_mv=421.42 and 6 more
-trim ss_m40_0v90_bcs temp=27 vdd=1.0: tap0_mv=398.47, tap1_mv=403.28, tap2_mv=408.1, tap3_mv=412.91, tap4_mv=417.72, tap5_mv=422.54, tap6_mv=427.35, tap7_mv=432.16, tap8_mv=436.98, tap9_mv=441.79, tap10_mv=446.6, tap11_mv=451.42, tap12_mv=456.23, tap13_mv=461.04, tap14_mv=465.86, tap15_mv=470.67, tap16_mv=475.48, tap17_mv=480.3, tap18_mv=485.11, tap19_mv=489.92, tap20_mv=494.74, tap21_mv=499.55, tap22_mv=504.36, tap23_mv=509.18, tap24_mv=513.99, tap25_mv=518.8, tap26_mv=523.62, tap27_mv=528.43, tap28_mv=533.24, tap29_mv=538.06 and 6 more
-trim ss_125_0v90_bcs temp=27 vdd=1.0: tap0_mv=398.47, tap1_mv=403.28, tap2_mv=408.1, tap3_mv=412.91, tap4_mv=417.72, tap5_mv=422.54, tap6_mv=427.35, tap7_mv=432.16, tap8_mv=436.98, tap9_mv=441.79, tap10_mv=446.6, tap11_mv=451.42, tap12_mv=456.23, tap13_mv=461.04, tap14_mv=465.86, tap15_mv=470.67, tap16_mv=475.48, tap17_mv=480.3, tap18_mv=485.11, tap19_mv=489.92, tap20_mv=494.74, tap21_mv=499.55, tap22_mv=504.36, tap23_mv=509.18, tap24_mv=513.99, tap25_mv=518.8, tap26_mv=523.62, tap27_mv=528.43, tap28_mv=533.24, tap29_mv=538.06 and 6 more
-trim ff_125_0v90_wcs temp=27 vdd=1.0: tap0_mv=301.4, tap1_mv=305.16, tap2_mv=308.92, tap3_mv=312.68, tap4_mv=316.43, tap5_mv=320.19, tap6_mv=323.95, tap7_mv=327.7, tap8_mv=331.46, tap9_mv=335.22, tap10_mv=338.97, tap11_mv=342.73, tap12_mv=346.49, tap13_mv=350.24, tap14_mv=354, tap15_mv=357.76, tap16_mv=361.51, tap17_mv=365.27, tap18_mv=369.03, tap19_mv=372.79, tap20_mv=376.54, tap21_mv=380.3, tap22_mv=384.06, tap23_mv=387.81, tap24_mv=391.57, tap25_mv=395.33, tap26_mv=399.08, tap27_mv=402.84, tap28_mv=406.6, tap29_mv=410.35 and 6 more
-trim ff_m40_1v32_wcs temp=27 vdd=1.0: tap0_mv=301.4, tap1_mv=305.16, tap2_mv=308.92, tap3_mv=312.68, tap4_mv=316.43, tap5_mv=320.19, tap6_mv=323.95, tap7_mv=327.7, tap8_mv=331.46, tap9_mv=335.22, tap10_mv=338.97, tap11_mv=342.73, tap12_mv=346.49, tap13_mv=350.24, tap14_mv=354, tap15_mv=357.76, tap16_mv=361.51, tap17_mv=365.27, tap18_mv=369.03, tap19_mv=372.79, tap20_mv=376.54, tap21_mv=380.3, tap22_mv=384.06, tap23_mv=387.81, tap24_mv=391.57, tap25_mv=395.33, tap26_mv=399.08, tap27_mv=402.84, tap28_mv=406.6, tap29_mv=410.35 and 6 more
-trim ss_m40_0v90_wcs: tap0_mv=379.62, tap1_mv=384.2, tap2_mv=388.79, tap3_mv=393.37, tap4_mv=397.96, tap5_mv=402.54, tap6_mv=407.13, tap7_mv=411.71, tap8_mv=416.3, tap9_mv=420.88, tap10_mv=425.47, tap11_mv=430.05, tap12_mv=434.64, tap13_mv=439.22, tap14_mv=443.81, tap15_mv=448.39, tap16_mv=452.97, tap17_mv=457.56, tap18_mv=462.14, tap19_mv=466.73, tap20_mv=471.31, tap21_mv=475.9, tap22_mv=480.48, tap23_mv=485.07, tap24_mv=489.65, tap25_mv=494.24, tap26_mv=498.82, tap27_mv=503.41, tap28_mv=507.99, tap29_mv=512.58 and 6 more
-trim ss_125_0v90_wcs: tap0_mv=392.74, tap1_mv=397.84, tap2_mv=402.94, tap3_mv=408.05, tap4_mv=413.15, tap5_mv=418.25, tap6_mv=423.35, tap7_mv=428.46, tap8_mv=433.56, tap9_mv=438.66, tap10_mv=443.76, tap11_mv=448.87, tap12_mv=453.97, tap13_mv=459.07, tap14_mv=464.17, tap15_mv=469.27, tap16_mv=474.38, tap17_mv=479.48, tap18_mv=484.58, tap19_mv=489.69, tap20_mv=494.79, tap21_mv=499.89, tap22_mv=504.99, tap23_mv=510.1, tap24_mv=515.2, tap25_mv=520.3, tap26_mv=525.4, tap27_mv=530.5, tap28_mv=535.61, tap29_mv=540.71 and 6 more
-trim ff_125_0v90_bcs: tap0_mv=302, tap1_mv=306.3, tap2_mv=310.6, tap3_mv=314.9, tap4_mv=319.2, tap5_mv=323.5, tap6_mv=327.79, tap7_mv=332.09, tap8_mv=336.39, tap9_mv=340.69, tap10_mv=344.99, tap11_mv=349.28, tap12_mv=353.58, tap13_mv=357.88, tap14_mv=362.18, tap15_mv=366.48, tap16_mv=370.77, tap17_mv=375.07, tap18_mv=379.37, tap19_mv=383.67, tap20_mv=387.97, tap21_mv=392.26, tap22_mv=396.56, tap23_mv=400.86, tap24_mv=405.16, tap25_mv=409.46, tap26_mv=413.75, tap27_mv=418.05, tap28_mv=422.35, tap29_mv=426.65 and 6 more
-trim ff_m40_1v32_bcs: tap0_mv=309.79, tap1_mv=313.56, tap2_mv=317.33, tap3_mv=321.1, tap4_mv=324.87, tap5_mv=328.64, tap6_mv=332.41, tap7_mv=336.18, tap8_mv=339.95, tap9_mv=343.73, tap10_mv=347.5, tap11_mv=351.27, tap12_mv=355.04, tap13_mv=358.81, tap14_mv=362.58, tap15_mv=366.35, tap16_mv=370.12, tap17_mv=373.89, tap18_mv=377.66, tap19_mv=381.43, tap20_mv=385.2, tap21_mv=388.97, tap22_mv=392.74, tap23_mv=396.51, tap24_mv=400.28, tap25_mv=404.05, tap26_mv=407.82, tap27_mv=411.6, tap28_mv=415.37, tap29_mv=419.13 and 6 more
-trim ss_m40_0v90_bcs: tap0_mv=386.51, tap1_mv=391.19, tap2_mv=395.87, tap3_mv=400.55, tap4_mv=405.23, tap5_mv=409.91, tap6_mv=414.59, tap7_mv=419.27, tap8_mv=423.95, tap9_mv=428.63, tap10_mv=433.31, tap11_mv=437.99, tap12_mv=442.67, tap13_mv=447.35, tap14_mv=452.02, tap15_mv=456.7, tap16_mv=461.38, tap17_mv=466.06, tap18_mv=470.74, tap19_mv=475.42, tap20_mv=480.1, tap21_mv=484.78, tap22_mv=489.46, tap23_mv=494.14, tap24_mv=498.82, tap25_mv=503.5, tap26_mv=508.18, tap27_mv=512.86, tap28_mv=517.54, tap29_mv=522.22 and 6 more
-trim ss_125_0v90_bcs: tap0_mv=401.7, tap1_mv=406.89, tap2_mv=412.07, tap3_mv=417.26, tap4_mv=422.45, tap5_mv=427.63, tap6_mv=432.82, tap7_mv=438.01, tap8_mv=443.19, tap9_mv=448.38, tap10_mv=453.57, tap11_mv=458.75, tap12_mv=463.94, tap13_mv=469.13, tap14_mv=474.31, tap15_mv=479.5, tap16_mv=484.69, tap17_mv=489.87, tap18_mv=495.06, tap19_mv=500.25, tap20_mv=505.43, tap21_mv=510.62, tap22_mv=515.81, tap23_mv=520.99, tap24_mv=526.18, tap25_mv=531.37, tap26_mv=536.55, tap27_mv=541.74, tap28_mv=546.93, tap29_mv=552.12 and 6 more
-trim ff_125_0v90_wcs: tap0_mv=297.67, tap1_mv=301.9, tap2_mv=306.14, tap3_mv=310.38, tap4_mv=314.62, tap5_mv=318.86, tap6_mv=323.1, tap7_mv=327.34, tap8_mv=331.58, tap9_mv=335.82, tap10_mv=340.06, tap11_mv=344.3, tap12_mv=348.54, tap13_mv=352.78, tap14_mv=357.02, tap15_mv=361.26, tap16_mv=365.5, tap17_mv=369.73, tap18_mv=373.97, tap19_mv=378.21, tap20_mv=382.45, tap21_mv=386.69, tap22_mv=390.93, tap23_mv=395.17, tap24_mv=399.41, tap25_mv=403.65, tap26_mv=407.89, tap27_mv=412.13, tap28_mv=416.37, tap29_mv=420.61 and 6 more
-trim ff_m40_1v32_wcs: tap0_mv=303.32, tap1_mv=306.99, tap2_mv=310.67, tap3_mv=314.34, tap4_mv=318.02, tap5_mv=321.69, tap6_mv=325.37, tap7_mv=329.04, tap8_mv=332.72, tap9_mv=336.39, tap10_mv=340.07, tap11_mv=343.74, tap12_mv=347.42, tap13_mv=351.09, tap14_mv=354.77, tap15_mv=358.44, tap16_mv=362.12, tap17_mv=365.79, tap18_mv=369.46, tap19_mv=373.14, tap20_mv=376.81, tap21_mv=380.49, tap22_mv=384.16, tap23_mv=387.84, tap24_mv=391.51, tap25_mv=395.19, tap26_mv=398.86, tap27_mv=402.53, tap28_mv=406.21, tap29_mv=409.88 and 6 more
-startup ss_m40_0v90_wcs tramp=10u: settle_first_us=125.52, final_first_mv=397.96, settle_short_off_us=16.582, final_short_off_mv=397.96, settle_long_off_us=114, final_long_off_mv=397.96, code=4, settle_us=125.52
-startup ss_m40_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=397.96, settle_short_off_us=0, final_short_off_mv=397.96, settle_long_off_us=0, final_long_off_mv=397.96, code=4, settle_us=0
-startup ss_125_0v90_wcs tramp=10u: settle_first_us=15.431, final_first_mv=397.84, settle_short_off_us=10.802, final_short_off_mv=397.84, settle_long_off_us=15.398, final_long_off_mv=397.84, code=1, settle_us=15.431
-startup ss_125_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=397.84, settle_short_off_us=0, final_short_off_mv=397.84, settle_long_off_us=0, final_long_off_mv=397.84, code=1, settle_us=0
-startup ff_125_0v90_bcs tramp=10u: settle_first_us=4.966, final_first_mv=400.85, settle_short_off_us=5.058, final_short_off_mv=400.85, settle_long_off_us=4.967, final_long_off_mv=400.85, code=23, settle_us=5.058
-startup ff_125_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=400.85, settle_short_off_us=0, final_short_off_mv=400.85, settle_long_off_us=0, final_long_off_mv=400.85, code=23, settle_us=0
-startup ff_m40_1v32_bcs tramp=10u: settle_first_us=22.748, final_first_mv=400.28, settle_short_off_us=24.512, final_short_off_mv=400.28, settle_long_off_us=23.96, final_long_off_mv=400.28, code=24, settle_us=24.512
-startup ff_m40_1v32_bcs tramp=1m: settle_first_us=0, final_first_mv=400.28, settle_short_off_us=0, final_short_off_mv=400.28, settle_long_off_us=0, final_long_off_mv=400.28, code=24, settle_us=0
-startup ss_m40_0v90_bcs tramp=10u: settle_first_us=96.799, final_first_mv=400.55, settle_short_off_us=88.564, final_short_off_mv=400.55, settle_long_off_us=90.617, final_long_off_mv=400.55, code=3, settle_us=96.799
-startup ss_m40_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=400.55, settle_short_off_us=0, final_short_off_mv=400.55, settle_long_off_us=0, final_long_off_mv=400.55, code=3, settle_us=0
-startup ss_125_0v90_bcs tramp=10u: settle_first_us=10.876, final_first_mv=401.7, settle_short_off_us=8.143, final_short_off_mv=401.7, settle_long_off_us=10.873, final_long_off_mv=401.7, code=0, settle_us=10.876
-startup ss_125_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=401.7, settle_short_off_us=0, final_short_off_mv=401.7, settle_long_off_us=0, final_long_off_mv=401.7, code=0, settle_us=0
-startup ff_125_0v90_wcs tramp=10u: settle_first_us=7.874, final_first_mv=399.4, settle_short_off_us=7.966, final_short_off_mv=399.4, settle_long_off_us=7.873, final_long_off_mv=399.4, code=24, settle_us=7.966
-startup ff_125_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=399.4, settle_short_off_us=0, final_short_off_mv=399.4, settle_long_off_us=0, final_long_off_mv=399.4, code=24, settle_us=0
-startup ff_m40_1v32_wcs tramp=10u: settle_first_us=31.123, final_first_mv=398.85, settle_short_off_us=31.368, final_short_off_mv=398.85, settle_long_off_us=31.28, final_long_off_mv=398.85, code=26, settle_us=31.368
-startup ff_m40_1v32_wcs tramp=1m: settle_first_us=0, final_first_mv=398.85, settle_short_off_us=0, final_short_off_mv=398.85, settle_long_off_us=0, final_long_off_mv=398.85, code=26, settle_us=0
-loop ss_m40_0v90_wcs: pm_amp_deg=69.04, ugf_amp_hz=1.535e+05, gain_amp_db=37.32, pm_r2_deg=58.11, ugf_r2_hz=2.299e+05, gain_r2_db=37, pm_r3_deg=77.67, ugf_r3_hz=2.414e+06, gain_r3_db=60.42, pm_deg=58.11
-loop ss_125_0v90_wcs: pm_amp_deg=64.02, ugf_amp_hz=1.56e+05, gain_amp_db=33.95, pm_r2_deg=68.57, ugf_r2_hz=1.345e+05, gain_r2_db=27.42, pm_r3_deg=80.51, ugf_r3_hz=1.456e+06, gain_r3_db=46.47, pm_deg=64.02
-loop ff_125_0v90_bcs: pm_amp_deg=60.42, ugf_amp_hz=1.97e+05, gain_amp_db=24.52, pm_r2_deg=73.42, ugf_r2_hz=1.224e+05, gain_r2_db=21.12, pm_r3_deg=88.4, ugf_r3_hz=8.27e+05, gain_r3_db=22.32, pm_deg=60.42
-loop ff_m40_1v32_bcs: pm_amp_deg=62.71, ugf_amp_hz=2.226e+05, gain_amp_db=36.93, pm_r2_deg=60.5, ugf_r2_hz=2.461e+05, gain_r2_db=32.38, pm_r3_deg=78.83, ugf_r3_hz=2.402e+06, gain_r3_db=60.56, pm_deg=60.5
-loop ss_m40_0v90_bcs: pm_amp_deg=62.54, ugf_amp_hz=2.15e+05, gain_amp_db=36.97, pm_r2_deg=54.38, ugf_r2_hz=3.105e+05, gain_r2_db=36.56, pm_r3_deg=77.65, ugf_r3_hz=2.798e+06, gain_r3_db=59.99, pm_deg=54.38
-loop ss_125_0v90_bcs: pm_amp_deg=57.07, ugf_amp_hz=2.108e+05, gain_amp_db=33.73, pm_r2_deg=65.48, ugf_r2_hz=1.827e+05, gain_r2_db=27.14, pm_r3_deg=80.09, ugf_r3_hz=1.748e+06, gain_r3_db=46.74, pm_deg=57.07
-loop ff_125_0v90_wcs: pm_amp_deg=68.37, ugf_amp_hz=1.411e+05, gain_amp_db=22.83, pm_r2_deg=76.34, ugf_r2_hz=87700, gain_r2_db=21.03, pm_r3_deg=90.33, ugf_r3_hz=6.688e+05, gain_r3_db=19.71, pm_deg=68.37
-loop ff_m40_1v32_wcs: pm_amp_deg=69.53, ugf_amp_hz=1.593e+05, gain_amp_db=37.34, pm_r2_deg=64.18, ugf_r2_hz=1.79e+05, gain_r2_db=32.69, pm_r3_deg=78.85, ugf_r3_hz=2.072e+06, gain_r3_db=61.06, pm_deg=64.18
-icmr ss_m40_0v90_wcs: cm_mv=76.745, upper_mv=228.82, lower_mv=78.72, margin_mv=78.72
-icmr ss_125_0v90_wcs: cm_mv=142.9, upper_mv=272.62, lower_mv=113.23, margin_mv=113.23
-icmr ff_125_0v90_bcs: cm_mv=145.86, upper_mv=357.03, lower_mv=80.368, margin_mv=80.368
-icmr ff_m40_1v32_bcs: cm_mv=79.11, upper_mv=735.25, lower_mv=51.196, margin_mv=51.196
-icmr ss_m40_0v90_bcs: cm_mv=78.963, upper_mv=220.18, lower_mv=79.176, margin_mv=79.176
-icmr ss_125_0v90_bcs: cm_mv=144.13, upper_mv=260.93, lower_mv=110.42, margin_mv=110.42
-icmr ff_125_0v90_wcs: cm_mv=145.81, upper_mv=367.24, lower_mv=83.389, margin_mv=83.389
-icmr ff_m40_1v32_wcs: cm_mv=76.99, upper_mv=743.73, lower_mv=50.717, margin_mv=50.717
-branch ss_m40_0v90_wcs: ptat_na=111.77, tail_half_na=111.52, stage2_na=111.52, mnc_na=111.35, mh1_na=145.97, r2_na=146.67, mnk_na=146.9, mnc2_na=111.54, r3_na=325.95, isp_na=146.04, isc_na=146.07, icv_na=157.36, min_na=111.35
-branch ss_125_0v90_wcs: ptat_na=111.77, tail_half_na=111.52, stage2_na=111.52, mnc_na=111.35, mh1_na=145.97, r2_na=146.67, mnk_na=146.9, mnc2_na=111.54, r3_na=325.95, isp_na=146.04, isc_na=146.07, icv_na=157.36, min_na=111.35
-branch ff_125_0v90_bcs: ptat_na=140.43, tail_half_na=140.25, stage2_na=140.04, mnc_na=140.12, mh1_na=92.665, r2_na=94.315, mnk_na=94.482, mnc2_na=140.06, r3_na=326.7, isp_na=181.5, isc_na=93.712, icv_na=78.087, min_na=78.087
-branch ff_m40_1v32_bcs: ptat_na=140.63, tail_half_na=140.63, stage2_na=140.07, mnc_na=140.55, mh1_na=93.164, r2_na=95.66, mnk_na=95.834, mnc2_na=140.07, r3_na=323.62, isp_na=182.01, isc_na=95.057, icv_na=66.79, min_na=66.79
-branch ss_m40_0v90_bcs: ptat_na=140.55, tail_half_na=140.22, stage2_na=140.23, mnc_na=139.92, mh1_na=182.73, r2_na=183.44, mnk_na=183.68, mnc2_na=140.26, r3_na=407.22, isp_na=183.65, isc_na=182.78, icv_na=205, min_na=139.92
-branch ss_125_0v90_bcs: ptat_na=140.55, tail_half_na=140.22, stage2_na=140.23, mnc_na=139.92, mh1_na=182.73, r2_na=183.44, mnk_na=183.68, mnc2_na=140.26, r3_na=407.22, isp_na=183.65, isc_na=182.78, icv_na=205, min_na=139.92
-branch ff_125_0v90_wcs: ptat_na=111.78, tail_half_na=111.66, stage2_na=111.49, mnc_na=111.59, mh1_na=71.913, r2_na=73.588, mnk_na=73.754, mnc2_na=111.5, r3_na=263.67, isp_na=144.39, isc_na=73.005, icv_na=61.037, min_na=61.037
-branch ff_m40_1v32_wcs: ptat_na=111.97, tail_half_na=111.99, stage2_na=111.54, mnc_na=111.94, mh1_na=72.385, r2_na=74.886, mnk_na=75.062, mnc2_na=111.54, r3_na=260.49, isp_na=144.82, isc_na=74.291, icv_na=50.034, min_na=50.034
-startup ss_m40_0v90_wcs state=zero: the command of bench startup exited with 1: startup: zero state, final vref: 0.354652 is -11.337 % from 0.4, limit +-0.75 %; see build/crossings/spec/startup/ss_m40_0v90_wcs_state_zero/command.log
-startup ss_125_0v90_wcs state=zero: settle_zero_us=230.63, final_zero_mv=397.84, code=1
-startup ff_125_0v90_bcs state=zero: settle_zero_us=40.611, final_zero_mv=400.85, code=23
-startup ff_m40_1v32_bcs state=zero: the command of bench startup exited with 1: startup: zero state, final vref: 0.346867 is -13.283 % from 0.4, limit +-0.75 %; see build/crossings/spec/startup/ff_m40_1v32_bcs_state_zero/command.log
-startup ss_m40_0v90_bcs state=zero: the command of bench startup exited with 1: startup: zero state, final vref: 0.349089 is -12.728 % from 0.4, limit +-0.75 %; see build/crossings/spec/startup/ss_m40_0v90_bcs_state_zero/command.log
-startup ss_125_0v90_bcs state=zero: settle_zero_us=200.66, final_zero_mv=401.7, code=0
-startup ff_125_0v90_wcs state=zero: settle_zero_us=47.987, final_zero_mv=399.4, code=24
-startup ff_m40_1v32_wcs state=zero: the command of bench startup exited with 1: startup: zero state, final vref: 0.351909 is -12.023 % from 0.4, limit +-0.75 %; see build/crossings/spec/startup/ff_m40_1v32_wcs_state_zero/command.log
-trim ss_m40_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=398.47, tap1_mv=403.28, tap2_mv=408.1, tap3_mv=412.91, tap4_mv=417.72, tap5_mv=422.54, tap6_mv=427.35, tap7_mv=432.16, tap8_mv=436.98, tap9_mv=441.79, tap10_mv=446.6, tap11_mv=451.42, tap12_mv=456.23, tap13_mv=461.04, tap14_mv=465.86, tap15_mv=470.67, tap16_mv=475.48, tap17_mv=480.3, tap18_mv=485.11, tap19_mv=489.92, tap20_mv=494.74, tap21_mv=499.55, tap22_mv=504.36, tap23_mv=509.18, tap24_mv=513.99, tap25_mv=518.8, tap26_mv=523.62, tap27_mv=528.43, tap28_mv=533.24, tap29_mv=538.06 and 6 more
-trim ss_m40_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=390.22, tap1_mv=394.92, tap2_mv=399.62, tap3_mv=404.32, tap4_mv=409.02, tap5_mv=413.72, tap6_mv=418.42, tap7_mv=423.12, tap8_mv=427.82, tap9_mv=432.52, tap10_mv=437.22, tap11_mv=441.92, tap12_mv=446.62, tap13_mv=451.32, tap14_mv=456.02, tap15_mv=460.72, tap16_mv=465.42, tap17_mv=470.12, tap18_mv=474.82, tap19_mv=479.52, tap20_mv=484.22, tap21_mv=488.92, tap22_mv=493.62, tap23_mv=498.32, tap24_mv=503.02, tap25_mv=507.72, tap26_mv=512.42, tap27_mv=517.12, tap28_mv=521.82, tap29_mv=526.52 and 6 more
-trim ss_125_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=398.47, tap1_mv=403.28, tap2_mv=408.1, tap3_mv=412.91, tap4_mv=417.72, tap5_mv=422.54, tap6_mv=427.35, tap7_mv=432.16, tap8_mv=436.98, tap9_mv=441.79, tap10_mv=446.6, tap11_mv=451.42, tap12_mv=456.23, tap13_mv=461.04, tap14_mv=465.86, tap15_mv=470.67, tap16_mv=475.48, tap17_mv=480.3, tap18_mv=485.11, tap19_mv=489.92, tap20_mv=494.74, tap21_mv=499.55, tap22_mv=504.36, tap23_mv=509.18, tap24_mv=513.99, tap25_mv=518.8, tap26_mv=523.62, tap27_mv=528.43, tap28_mv=533.24, tap29_mv=538.06 and 6 more
-trim ss_125_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=390.22, tap1_mv=394.92, tap2_mv=399.62, tap3_mv=404.32, tap4_mv=409.02, tap5_mv=413.72, tap6_mv=418.42, tap7_mv=423.12, tap8_mv=427.82, tap9_mv=432.52, tap10_mv=437.22, tap11_mv=441.92, tap12_mv=446.62, tap13_mv=451.32, tap14_mv=456.02, tap15_mv=460.72, tap16_mv=465.42, tap17_mv=470.12, tap18_mv=474.82, tap19_mv=479.52, tap20_mv=484.22, tap21_mv=488.92, tap22_mv=493.62, tap23_mv=498.32, tap24_mv=503.02, tap25_mv=507.72, tap26_mv=512.42, tap27_mv=517.12, tap28_mv=521.82, tap29_mv=526.52 and 6 more
-trim ff_125_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=309.22, tap1_mv=313.09, tap2_mv=316.96, tap3_mv=320.82, tap4_mv=324.69, tap5_mv=328.56, tap6_mv=332.43, tap7_mv=336.3, tap8_mv=340.17, tap9_mv=344.04, tap10_mv=347.91, tap11_mv=351.78, tap12_mv=355.65, tap13_mv=359.51, tap14_mv=363.38, tap15_mv=367.25, tap16_mv=371.12, tap17_mv=374.99, tap18_mv=378.86, tap19_mv=382.73, tap20_mv=386.6, tap21_mv=390.47, tap22_mv=394.33, tap23_mv=398.2, tap24_mv=402.07, tap25_mv=405.94, tap26_mv=409.81, tap27_mv=413.68, tap28_mv=417.55, tap29_mv=421.42 and 6 more
-trim ff_125_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=301.4, tap1_mv=305.16, tap2_mv=308.92, tap3_mv=312.68, tap4_mv=316.43, tap5_mv=320.19, tap6_mv=323.95, tap7_mv=327.7, tap8_mv=331.46, tap9_mv=335.22, tap10_mv=338.97, tap11_mv=342.73, tap12_mv=346.49, tap13_mv=350.24, tap14_mv=354, tap15_mv=357.76, tap16_mv=361.51, tap17_mv=365.27, tap18_mv=369.03, tap19_mv=372.79, tap20_mv=376.54, tap21_mv=380.3, tap22_mv=384.06, tap23_mv=387.81, tap24_mv=391.57, tap25_mv=395.33, tap26_mv=399.08, tap27_mv=402.84, tap28_mv=406.6, tap29_mv=410.35 and 6 more
-trim ff_m40_1v32_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=309.22, tap1_mv=313.09, tap2_mv=316.96, tap3_mv=320.82, tap4_mv=324.69, tap5_mv=328.56, tap6_mv=332.43, tap7_mv=336.3, tap8_mv=340.17, tap9_mv=344.04, tap10_mv=347.91, tap11_mv=351.78, tap12_mv=355.65, tap13_mv=359.51, tap14_mv=363.38, tap15_mv=367.25, tap16_mv=371.12, tap17_mv=374.99, tap18_mv=378.86, tap19_mv=382.73, tap20_mv=386.6, tap21_mv=390.47, tap22_mv=394.33, tap23_mv=398.2, tap24_mv=402.07, tap25_mv=405.94, tap26_mv=409.81, tap27_mv=413.68, tap28_mv=417.55, tap29_mv=421.42 and 6 more
-trim ff_m40_1v32_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=301.4, tap1_mv=305.16, tap2_mv=308.92, tap3_mv=312.68, tap4_mv=316.43, tap5_mv=320.19, tap6_mv=323.95, tap7_mv=327.7, tap8_mv=331.46, tap9_mv=335.22, tap10_mv=338.97, tap11_mv=342.73, tap12_mv=346.49, tap13_mv=350.24, tap14_mv=354, tap15_mv=357.76, tap16_mv=361.51, tap17_mv=365.27, tap18_mv=369.03, tap19_mv=372.79, tap20_mv=376.54, tap21_mv=380.3, tap22_mv=384.06, tap23_mv=387.81, tap24_mv=391.57, tap25_mv=395.33, tap26_mv=399.08, tap27_mv=402.84, tap28_mv=406.6, tap29_mv=410.35 and 6 more
-trim ss_m40_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=398.47, tap1_mv=403.28, tap2_mv=408.1, tap3_mv=412.91, tap4_mv=417.72, tap5_mv=422.54, tap6_mv=427.35, tap7_mv=432.16, tap8_mv=436.98, tap9_mv=441.79, tap10_mv=446.6, tap11_mv=451.42, tap12_mv=456.23, tap13_mv=461.04, tap14_mv=465.86, tap15_mv=470.67, tap16_mv=475.48, tap17_mv=480.3, tap18_mv=485.11, tap19_mv=489.92, tap20_mv=494.74, tap21_mv=499.55, tap22_mv=504.36, tap23_mv=509.18, tap24_mv=513.99, tap25_mv=518.8, tap26_mv=523.62, tap27_mv=528.43, tap28_mv=533.24, tap29_mv=538.06 and 6 more
-trim ss_m40_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=390.22, tap1_mv=394.92, tap2_mv=399.62, tap3_mv=404.32, tap4_mv=409.02, tap5_mv=413.72, tap6_mv=418.42, tap7_mv=423.12, tap8_mv=427.82, tap9_mv=432.52, tap10_mv=437.22, tap11_mv=441.92, tap12_mv=446.62, tap13_mv=451.32, tap14_mv=456.02, tap15_mv=460.72, tap16_mv=465.42, tap17_mv=470.12, tap18_mv=474.82, tap19_mv=479.52, tap20_mv=484.22, tap21_mv=488.92, tap22_mv=493.62, tap23_mv=498.32, tap24_mv=503.02, tap25_mv=507.72, tap26_mv=512.42, tap27_mv=517.12, tap28_mv=521.82, tap29_mv=526.52 and 6 more
-trim ss_125_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=398.47, tap1_mv=403.28, tap2_mv=408.1, tap3_mv=412.91, tap4_mv=417.72, tap5_mv=422.54, tap6_mv=427.35, tap7_mv=432.16, tap8_mv=436.98, tap9_mv=441.79, tap10_mv=446.6, tap11_mv=451.42, tap12_mv=456.23, tap13_mv=461.04, tap14_mv=465.86, tap15_mv=470.67, tap16_mv=475.48, tap17_mv=480.3, tap18_mv=485.11, tap19_mv=489.92, tap20_mv=494.74, tap21_mv=499.55, tap22_mv=504.36, tap23_mv=509.18, tap24_mv=513.99, tap25_mv=518.8, tap26_mv=523.62, tap27_mv=528.43, tap28_mv=533.24, tap29_mv=538.06 and 6 more
-trim ss_125_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=390.22, tap1_mv=394.92, tap2_mv=399.62, tap3_mv=404.32, tap4_mv=409.02, tap5_mv=413.72, tap6_mv=418.42, tap7_mv=423.12, tap8_mv=427.82, tap9_mv=432.52, tap10_mv=437.22, tap11_mv=441.92, tap12_mv=446.62, tap13_mv=451.32, tap14_mv=456.02, tap15_mv=460.72, tap16_mv=465.42, tap17_mv=470.12, tap18_mv=474.82, tap19_mv=479.52, tap20_mv=484.22, tap21_mv=488.92, tap22_mv=493.62, tap23_mv=498.32, tap24_mv=503.02, tap25_mv=507.72, tap26_mv=512.42, tap27_mv=517.12, tap28_mv=521.82, tap29_mv=526.52 and 6 more
-trim ff_125_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=309.22, tap1_mv=313.09, tap2_mv=316.96, tap3_mv=320.82, tap4_mv=324.69, tap5_mv=328.56, tap6_mv=332.43, tap7_mv=336.3, tap8_mv=340.17, tap9_mv=344.04, tap10_mv=347.91, tap11_mv=351.78, tap12_mv=355.65, tap13_mv=359.51, tap14_mv=363.38, tap15_mv=367.25, tap16_mv=371.12, tap17_mv=374.99, tap18_mv=378.86, tap19_mv=382.73, tap20_mv=386.6, tap21_mv=390.47, tap22_mv=394.33, tap23_mv=398.2, tap24_mv=402.07, tap25_mv=405.94, tap26_mv=409.81, tap27_mv=413.68, tap28_mv=417.55, tap29_mv=421.42 and 6 more
-trim ff_125_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=301.4, tap1_mv=305.16, tap2_mv=308.92, tap3_mv=312.68, tap4_mv=316.43, tap5_mv=320.19, tap6_mv=323.95, tap7_mv=327.7, tap8_mv=331.46, tap9_mv=335.22, tap10_mv=338.97, tap11_mv=342.73, tap12_mv=346.49, tap13_mv=350.24, tap14_mv=354, tap15_mv=357.76, tap16_mv=361.51, tap17_mv=365.27, tap18_mv=369.03, tap19_mv=372.79, tap20_mv=376.54, tap21_mv=380.3, tap22_mv=384.06, tap23_mv=387.81, tap24_mv=391.57, tap25_mv=395.33, tap26_mv=399.08, tap27_mv=402.84, tap28_mv=406.6, tap29_mv=410.35 and 6 more
-trim ff_m40_1v32_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=309.22, tap1_mv=313.09, tap2_mv=316.96, tap3_mv=320.82, tap4_mv=324.69, tap5_mv=328.56, tap6_mv=332.43, tap7_mv=336.3, tap8_mv=340.17, tap9_mv=344.04, tap10_mv=347.91, tap11_mv=351.78, tap12_mv=355.65, tap13_mv=359.51, tap14_mv=363.38, tap15_mv=367.25, tap16_mv=371.12, tap17_mv=374.99, tap18_mv=378.86, tap19_mv=382.73, tap20_mv=386.6, tap21_mv=390.47, tap22_mv=394.33, tap23_mv=398.2, tap24_mv=402.07, tap25_mv=405.94, tap26_mv=409.81, tap27_mv=413.68, tap28_mv=417.55, tap29_mv=421.42 and 6 more
-trim ff_m40_1v32_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=301.4, tap1_mv=305.16, tap2_mv=308.92, tap3_mv=312.68, tap4_mv=316.43, tap5_mv=320.19, tap6_mv=323.95, tap7_mv=327.7, tap8_mv=331.46, tap9_mv=335.22, tap10_mv=338.97, tap11_mv=342.73, tap12_mv=346.49, tap13_mv=350.24, tap14_mv=354, tap15_mv=357.76, tap16_mv=361.51, tap17_mv=365.27, tap18_mv=369.03, tap19_mv=372.79, tap20_mv=376.54, tap21_mv=380.3, tap22_mv=384.06, tap23_mv=387.81, tap24_mv=391.57, tap25_mv=395.33, tap26_mv=399.08, tap27_mv=402.84, tap28_mv=406.6, tap29_mv=410.35 and 6 more
-row function_tt, met on the schematic: 0.4496 % (at most 0.75) at ff_125_0v90_bcs temp=27 vdd=1.0; 8 values from 0.0959 to 0.4496
-row function, met on the schematic: 0.5395 % (at most 0.75) at ss_125_0v90_wcs; 8 values from 0.0699 to 0.5395
-row startup, met on the schematic: 125.524 us (at most 200) at ss_m40_0v90_wcs tramp=10u; 16 values from 0 to 125.52
-row phase_margin, missed on the schematic: 54.38 deg (at least 55) at ss_m40_0v90_bcs; 8 values from 54.38 to 68.37, 1 outside
-row amp_input_range, met on the schematic: 50.7174 mV (at least 0) at ff_m40_1v32_wcs; 8 values from 50.717 to 113.23
-row branch_current, missed on the schematic: 50.0343 nA (at least 100) at ff_m40_1v32_wcs; 8 values from 50.034 to 139.92, 4 outside
-row startup_rearm_short, met on the schematic: 88.564 us (at most 200) at ss_m40_0v90_bcs tramp=10u; 16 values from 0 to 88.564
-row startup_rearm_long, met on the schematic: 114 us (at most 200) at ss_m40_0v90_wcs tramp=10u; 16 values from 0 to 114
-row copy_isp, met on the schematic: 144.386 nA (at least 100) at ff_125_0v90_wcs; 8 values from 144.39 to 183.65
-row copy_isc, missed on the schematic: 73.0052 nA (at least 100) at ff_125_0v90_wcs; 8 values from 73.005 to 182.78, 4 outside
-row copy_icv, missed on the schematic: 50.0343 nA (at least 100) at ff_m40_1v32_wcs; 8 values from 50.034 to 205, 4 outside
-row startup_final, met on the schematic: 397.842 mV (at least 397, at most 403) at ss_125_0v90_wcs tramp=10u; 16 values from 397.84 to 401.7
-row loop_r2, missed on the schematic: 54.38 deg (at least 55) at ss_m40_0v90_bcs; 8 values from 54.38 to 76.34, 1 outside
-row loop_r3, met on the schematic: 77.65 deg (at least 55) at ss_m40_0v90_bcs; 8 values from 77.65 to 90.33
-row startup_zero, not measured: 4 of 8 runs gave no value: at ss_m40_0v90_wcs state=zero, the command of bench startup exited with 1: startup: zero state, final vref: 0.354652 is -11.337 % from 0.4, limit +-0.75 %; see build/crossings/spec/startup/ss_m40_0v90_wcs_state_zero/command.log
-row trim_code_crossings, missed on the schematic: 0 (at least 2, at most 29) at ss_m40_0v90_wcs passives=bcs temp=27 vdd=1.0; 16 values from 0 to 26, 4 outside
+trim ss_m40_0v90_wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
+trim ss_125_0v90_wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
+trim ff_125_0v90_bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
+trim ff_m40_1v32_bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
+trim ss_m40_0v90_bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
+trim ss_125_0v90_bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
+trim ff_125_0v90_wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
+trim ff_m40_1v32_wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
+trim ss_m40_0v90_wcs: tap0_mv=381.18, tap1_mv=385.63, tap2_mv=390.09, tap3_mv=394.55, tap4_mv=399, tap5_mv=403.46, tap6_mv=407.92, tap7_mv=412.38, tap8_mv=416.83, tap9_mv=421.29, tap10_mv=425.75, tap11_mv=430.2, tap12_mv=434.66, tap13_mv=439.12, tap14_mv=443.58, tap15_mv=448.03, tap16_mv=452.49, tap17_mv=456.95, tap18_mv=461.4, tap19_mv=465.86, tap20_mv=470.32, tap21_mv=474.78, tap22_mv=479.23, tap23_mv=483.69, tap24_mv=488.15, tap25_mv=492.61, tap26_mv=497.06, tap27_mv=501.52, tap28_mv=505.98, tap29_mv=510.43 and 6 more
+trim ss_125_0v90_wcs: tap0_mv=377.06, tap1_mv=381.45, tap2_mv=385.85, tap3_mv=390.25, tap4_mv=394.64, tap5_mv=399.04, tap6_mv=403.44, tap7_mv=407.84, tap8_mv=412.24, tap9_mv=416.63, tap10_mv=421.03, tap11_mv=425.43, tap12_mv=429.82, tap13_mv=434.22, tap14_mv=438.62, tap15_mv=443.02, tap16_mv=447.42, tap17_mv=451.81, tap18_mv=456.21, tap19_mv=460.61, tap20_mv=465, tap21_mv=469.4, tap22_mv=473.8, tap23_mv=478.2, tap24_mv=482.6, tap25_mv=486.99, tap26_mv=491.39, tap27_mv=495.79, tap28_mv=500.19, tap29_mv=504.58 and 6 more
+trim ff_125_0v90_bcs: tap0_mv=303.7, tap1_mv=307.25, tap2_mv=310.81, tap3_mv=314.36, tap4_mv=317.91, tap5_mv=321.46, tap6_mv=325.01, tap7_mv=328.57, tap8_mv=332.12, tap9_mv=335.67, tap10_mv=339.22, tap11_mv=342.77, tap12_mv=346.33, tap13_mv=349.88, tap14_mv=353.43, tap15_mv=356.98, tap16_mv=360.53, tap17_mv=364.08, tap18_mv=367.64, tap19_mv=371.19, tap20_mv=374.74, tap21_mv=378.29, tap22_mv=381.85, tap23_mv=385.4, tap24_mv=388.95, tap25_mv=392.5, tap26_mv=396.05, tap27_mv=399.6, tap28_mv=403.16, tap29_mv=406.71 and 6 more
+trim ff_m40_1v32_bcs: tap0_mv=304.21, tap1_mv=307.78, tap2_mv=311.35, tap3_mv=314.92, tap4_mv=318.49, tap5_mv=322.06, tap6_mv=325.63, tap7_mv=329.2, tap8_mv=332.77, tap9_mv=336.34, tap10_mv=339.91, tap11_mv=343.48, tap12_mv=347.05, tap13_mv=350.62, tap14_mv=354.19, tap15_mv=357.75, tap16_mv=361.32, tap17_mv=364.89, tap18_mv=368.46, tap19_mv=372.03, tap20_mv=375.6, tap21_mv=379.17, tap22_mv=382.74, tap23_mv=386.3, tap24_mv=389.87, tap25_mv=393.44, tap26_mv=397.01, tap27_mv=400.58, tap28_mv=404.15, tap29_mv=407.72 and 6 more
+trim ss_m40_0v90_bcs: tap0_mv=387.38, tap1_mv=391.93, tap2_mv=396.47, tap3_mv=401.02, tap4_mv=405.56, tap5_mv=410.11, tap6_mv=414.65, tap7_mv=419.2, tap8_mv=423.74, tap9_mv=428.29, tap10_mv=432.83, tap11_mv=437.38, tap12_mv=441.92, tap13_mv=446.47, tap14_mv=451.01, tap15_mv=455.56, tap16_mv=460.11, tap17_mv=464.65, tap18_mv=469.19, tap19_mv=473.74, tap20_mv=478.29, tap21_mv=482.83, tap22_mv=487.38, tap23_mv=491.92, tap24_mv=496.47, tap25_mv=501.01, tap26_mv=505.56, tap27_mv=510.1, tap28_mv=514.65, tap29_mv=519.19 and 6 more
+trim ss_125_0v90_bcs: tap0_mv=387.23, tap1_mv=391.75, tap2_mv=396.28, tap3_mv=400.81, tap4_mv=405.34, tap5_mv=409.87, tap6_mv=414.4, tap7_mv=418.93, tap8_mv=423.45, tap9_mv=427.98, tap10_mv=432.51, tap11_mv=437.04, tap12_mv=441.57, tap13_mv=446.1, tap14_mv=450.63, tap15_mv=455.16, tap16_mv=459.69, tap17_mv=464.21, tap18_mv=468.74, tap19_mv=473.27, tap20_mv=477.8, tap21_mv=482.33, tap22_mv=486.86, tap23_mv=491.39, tap24_mv=495.92, tap25_mv=500.44, tap26_mv=504.97, tap27_mv=509.5, tap28_mv=514.03, tap29_mv=518.56 and 6 more
+trim ff_125_0v90_wcs: tap0_mv=294.24, tap1_mv=297.68, tap2_mv=301.11, tap3_mv=304.54, tap4_mv=307.97, tap5_mv=311.4, tap6_mv=314.83, tap7_mv=318.26, tap8_mv=321.7, tap9_mv=325.13, tap10_mv=328.56, tap11_mv=331.99, tap12_mv=335.42, tap13_mv=338.85, tap14_mv=342.29, tap15_mv=345.72, tap16_mv=349.15, tap17_mv=352.58, tap18_mv=356.01, tap19_mv=359.44, tap20_mv=362.88, tap21_mv=366.31, tap22_mv=369.74, tap23_mv=373.17, tap24_mv=376.6, tap25_mv=380.03, tap26_mv=383.46, tap27_mv=386.9, tap28_mv=390.33, tap29_mv=393.76 and 6 more
+trim ff_m40_1v32_wcs: tap0_mv=297.67, tap1_mv=301.15, tap2_mv=304.63, tap3_mv=308.11, tap4_mv=311.59, tap5_mv=315.07, tap6_mv=318.55, tap7_mv=322.03, tap8_mv=325.51, tap9_mv=329, tap10_mv=332.48, tap11_mv=335.96, tap12_mv=339.44, tap13_mv=342.92, tap14_mv=346.4, tap15_mv=349.88, tap16_mv=353.36, tap17_mv=356.84, tap18_mv=360.32, tap19_mv=363.8, tap20_mv=367.28, tap21_mv=370.76, tap22_mv=374.24, tap23_mv=377.72, tap24_mv=381.2, tap25_mv=384.68, tap26_mv=388.16, tap27_mv=391.64, tap28_mv=395.12, tap29_mv=398.6 and 6 more
+startup ss_m40_0v90_wcs tramp=10u: settle_first_us=61.023, final_first_mv=398.96, settle_short_off_us=19.522, final_short_off_mv=398.97, settle_long_off_us=23.207, final_long_off_mv=398.96, code=4, settle_us=61.023
+startup ss_m40_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=398.97, settle_short_off_us=0, final_short_off_mv=398.97, settle_long_off_us=0, final_long_off_mv=398.97, code=4, settle_us=0
+startup ss_125_0v90_wcs tramp=10u: settle_first_us=23.43, final_first_mv=399.01, settle_short_off_us=16.992, final_short_off_mv=399.01, settle_long_off_us=23.401, final_long_off_mv=399.01, code=5, settle_us=23.43
+startup ss_125_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=399.01, settle_short_off_us=0, final_short_off_mv=399.01, settle_long_off_us=0, final_long_off_mv=399.01, code=5, settle_us=0
+startup ff_125_0v90_bcs tramp=10u: settle_first_us=14.352, final_first_mv=399.57, settle_short_off_us=12.64, final_short_off_mv=399.57, settle_long_off_us=14.352, final_long_off_mv=399.57, code=27, settle_us=14.352
+startup ff_125_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=399.57, settle_short_off_us=0, final_short_off_mv=399.57, settle_long_off_us=0, final_long_off_mv=399.57, code=27, settle_us=0
+startup ff_m40_1v32_bcs tramp=10u: settle_first_us=19.212, final_first_mv=400.51, settle_short_off_us=11.948, final_short_off_mv=400.51, settle_long_off_us=14.896, final_long_off_mv=400.51, code=27, settle_us=19.212
+startup ff_m40_1v32_bcs tramp=1m: settle_first_us=0, final_first_mv=400.52, settle_short_off_us=0, final_short_off_mv=400.52, settle_long_off_us=0, final_long_off_mv=400.52, code=27, settle_us=0
+startup ss_m40_0v90_bcs tramp=10u: settle_first_us=48.111, final_first_mv=400.98, settle_short_off_us=13.881, final_short_off_mv=400.99, settle_long_off_us=17.232, final_long_off_mv=400.98, code=3, settle_us=48.111
+startup ss_m40_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=400.99, settle_short_off_us=0, final_short_off_mv=400.99, settle_long_off_us=0, final_long_off_mv=400.99, code=3, settle_us=0
+startup ss_125_0v90_bcs tramp=10u: settle_first_us=17.679, final_first_mv=400.78, settle_short_off_us=12.081, final_short_off_mv=400.78, settle_long_off_us=17.673, final_long_off_mv=400.78, code=3, settle_us=17.679
+startup ss_125_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=400.78, settle_short_off_us=0, final_short_off_mv=400.78, settle_long_off_us=0, final_long_off_mv=400.78, code=3, settle_us=0
+startup ff_125_0v90_wcs tramp=10u: settle_first_us=19.713, final_first_mv=400.58, settle_short_off_us=17.415, final_short_off_mv=400.58, settle_long_off_us=19.716, final_long_off_mv=400.58, code=31, settle_us=19.716
+startup ff_125_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=400.58, settle_short_off_us=0, final_short_off_mv=400.58, settle_long_off_us=0, final_long_off_mv=400.58, code=31, settle_us=0
+startup ff_m40_1v32_wcs tramp=10u: settle_first_us=25.836, final_first_mv=398.52, settle_short_off_us=18.249, final_short_off_mv=398.52, settle_long_off_us=24.779, final_long_off_mv=398.52, code=29, settle_us=25.836
+startup ff_m40_1v32_wcs tramp=1m: settle_first_us=0, final_first_mv=398.53, settle_short_off_us=0, final_short_off_mv=398.53, settle_long_off_us=0, final_long_off_mv=398.53, code=29, settle_us=0
+loop ss_m40_0v90_wcs: pm_amp_deg=59.95, ugf_amp_hz=3.762e+05, gain_amp_db=37.32, pm_r2_deg=65.43, ugf_r2_hz=1.724e+05, gain_r2_db=27.89, pm_fvf_deg=89.72, ugf_fvf_hz=3.122e+05, gain_fvf_db=15.49, pm_deg=59.95
+loop ss_125_0v90_wcs: pm_amp_deg=79.26, ugf_amp_hz=2.615e+05, gain_amp_db=32.28, pm_r2_deg=76.84, ugf_r2_hz=92980, gain_r2_db=20.59, pm_fvf_deg=95.04, ugf_fvf_hz=2.546e+05, gain_fvf_db=16.66, pm_deg=76.84
+loop ff_125_0v90_bcs: pm_amp_deg=92.64, ugf_amp_hz=2.196e+05, gain_amp_db=21.55, pm_r2_deg=79.95, ugf_r2_hz=83060, gain_r2_db=22.75, pm_fvf_deg=125.2, ugf_fvf_hz=1.194e+05, gain_fvf_db=6.77, pm_deg=79.95
+loop ff_m40_1v32_bcs: pm_amp_deg=56.01, ugf_amp_hz=4.497e+05, gain_amp_db=36.92, pm_r2_deg=66.66, ugf_r2_hz=1.943e+05, gain_r2_db=24, pm_fvf_deg=87.48, ugf_fvf_hz=4.062e+05, gain_fvf_db=18.45, pm_deg=56.01
+loop ss_m40_0v90_bcs: pm_amp_deg=59.89, ugf_amp_hz=4.244e+05, gain_amp_db=36.98, pm_r2_deg=62.43, ugf_r2_hz=2.291e+05, gain_r2_db=28.16, pm_fvf_deg=87.33, ugf_fvf_hz=3.251e+05, gain_fvf_db=14.04, pm_deg=59.89
+loop ss_125_0v90_bcs: pm_amp_deg=77.49, ugf_amp_hz=2.972e+05, gain_amp_db=32.42, pm_r2_deg=74.37, ugf_r2_hz=1.257e+05, gain_r2_db=20.4, pm_fvf_deg=92.22, ugf_fvf_hz=2.657e+05, gain_fvf_db=15.7, pm_deg=74.37
+loop ff_125_0v90_wcs: pm_amp_deg=102.6, ugf_amp_hz=1.645e+05, gain_amp_db=19.28, pm_r2_deg=81.31, ugf_r2_hz=56310, gain_r2_db=27.22, pm_fvf_deg=141.23, ugf_fvf_hz=54450, gain_fvf_db=3.74, pm_deg=81.31
+loop ff_m40_1v32_wcs: pm_amp_deg=56.01, ugf_amp_hz=3.984e+05, gain_amp_db=37.32, pm_r2_deg=70.01, ugf_r2_hz=1.431e+05, gain_r2_db=23.79, pm_fvf_deg=89.56, ugf_fvf_hz=3.988e+05, gain_fvf_db=19.49, pm_deg=56.01
+icmr ss_m40_0v90_wcs: cm_mv=76.688, upper_mv=229.04, lower_mv=78.704, margin_mv=78.704
+icmr ss_125_0v90_wcs: cm_mv=136.25, upper_mv=285.39, lower_mv=108.74, margin_mv=108.74
+icmr ff_125_0v90_bcs: cm_mv=134.5, upper_mv=374.7, lower_mv=71.052, margin_mv=71.052
+icmr ff_m40_1v32_bcs: cm_mv=78.966, upper_mv=735.63, lower_mv=51.117, margin_mv=51.117
+icmr ss_m40_0v90_bcs: cm_mv=78.879, upper_mv=220.47, lower_mv=79.152, margin_mv=79.152
+icmr ss_125_0v90_bcs: cm_mv=138.36, upper_mv=271.98, lower_mv=106.77, margin_mv=106.77
+icmr ff_125_0v90_wcs: cm_mv=132.6, upper_mv=387.74, lower_mv=71.986, margin_mv=71.986
+icmr ff_m40_1v32_wcs: cm_mv=76.858, upper_mv=744.06, lower_mv=50.634, margin_mv=50.634
+branch ss_m40_0v90_wcs: ptat_na=111.13, tail_half_na=110.88, stage2_na=110.88, mnc_na=110.71, mh1_na=179.06, r2_na=179.6, mnk_na=111.03, mnc2_na=179.47, isp_na=110.84, isc_na=263.79, min_na=110.71
+branch ss_125_0v90_wcs: ptat_na=111.13, tail_half_na=110.88, stage2_na=110.88, mnc_na=110.71, mh1_na=179.06, r2_na=179.6, mnk_na=111.03, mnc2_na=179.47, isp_na=110.84, isc_na=263.79, min_na=110.71
+branch ff_125_0v90_bcs: ptat_na=139.39, tail_half_na=139.19, stage2_na=138.98, mnc_na=139.06, mh1_na=145.06, r2_na=146.51, mnk_na=139.35, mnc2_na=146.63, isp_na=139.16, isc_na=212.7, min_na=138.98
+branch ff_m40_1v32_bcs: ptat_na=139.5, tail_half_na=139.45, stage2_na=138.88, mnc_na=139.36, mh1_na=144.73, r2_na=147.08, mnk_na=139.57, mnc2_na=147.19, isp_na=139.42, isc_na=213.6, min_na=138.88
+branch ss_m40_0v90_bcs: ptat_na=139.55, tail_half_na=139.21, stage2_na=139.22, mnc_na=138.91, mh1_na=224.47, r2_na=225.01, mnk_na=139.41, mnc2_na=224.78, isp_na=139.15, isc_na=330.57, min_na=138.91
+branch ss_125_0v90_bcs: ptat_na=139.55, tail_half_na=139.21, stage2_na=139.22, mnc_na=138.91, mh1_na=224.47, r2_na=225.01, mnk_na=139.41, mnc2_na=224.78, isp_na=139.15, isc_na=330.57, min_na=138.91
+branch ff_125_0v90_wcs: ptat_na=111.11, tail_half_na=110.96, stage2_na=110.79, mnc_na=110.88, mh1_na=113.68, r2_na=115.15, mnk_na=111.08, mnc2_na=115.28, isp_na=110.94, isc_na=167.01, min_na=110.79
+branch ff_m40_1v32_wcs: ptat_na=111.2, tail_half_na=111.16, stage2_na=110.72, mnc_na=111.11, mh1_na=113.43, r2_na=115.75, mnk_na=111.26, mnc2_na=115.88, isp_na=111.15, isc_na=167.95, min_na=110.72
+startup ss_m40_0v90_wcs state=zero: settle_zero_us=123.27, final_zero_mv=398.97, code=4
+startup ss_125_0v90_wcs state=zero: settle_zero_us=112.75, final_zero_mv=399.01, code=5
+startup ff_125_0v90_bcs state=zero: settle_zero_us=31.945, final_zero_mv=399.57, code=27
+startup ff_m40_1v32_bcs state=zero: settle_zero_us=42.372, final_zero_mv=400.52, code=27
+startup ss_m40_0v90_bcs state=zero: settle_zero_us=104.63, final_zero_mv=400.99, code=3
+startup ss_125_0v90_bcs state=zero: settle_zero_us=98.615, final_zero_mv=400.78, code=3
+startup ff_125_0v90_wcs state=zero: settle_zero_us=39.593, final_zero_mv=400.58, code=31
+startup ff_m40_1v32_wcs state=zero: settle_zero_us=52.275, final_zero_mv=398.53, code=29
+trim ss_m40_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
+trim ss_m40_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
+trim ss_125_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
+trim ss_125_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
+trim ff_125_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
+trim ff_125_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
+trim ff_m40_1v32_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
+trim ff_m40_1v32_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
+trim ss_m40_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
+trim ss_m40_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
+trim ss_125_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
+trim ss_125_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
+trim ff_125_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
+trim ff_125_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
+trim ff_m40_1v32_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
+trim ff_m40_1v32_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
+row function_tt, met on the schematic: 0.47 % (at most 0.75) at ss_m40_0v90_wcs temp=27 vdd=1.0; 8 values from 0.189 to 0.47
+row function, met on the schematic: 0.3531 % (at most 0.75) at ff_m40_1v32_wcs; 8 values from 0.1005 to 0.3531
+row startup, met on the schematic: 61.023 us (at most 200) at ss_m40_0v90_wcs tramp=10u; 16 values from 0 to 61.023
+row phase_margin, met on the schematic: 56.01 deg (at least 55) at ff_m40_1v32_bcs; 8 values from 56.01 to 81.31
+row amp_input_range, met on the schematic: 50.6338 mV (at least 0) at ff_m40_1v32_wcs; 8 values from 50.634 to 108.74
+row branch_current, met on the schematic: 110.708 nA (at least 100) at ss_m40_0v90_wcs; 8 values from 110.71 to 138.98
+row startup_rearm_short, met on the schematic: 19.522 us (at most 200) at ss_m40_0v90_wcs tramp=10u; 16 values from 0 to 19.522
+row startup_rearm_long, met on the schematic: 24.779 us (at most 200) at ff_m40_1v32_wcs tramp=10u; 16 values from 0 to 24.779
+row copy_isp, met on the schematic: 110.837 nA (at least 100) at ss_m40_0v90_wcs; 8 values from 110.84 to 139.42
+row copy_isc, met on the schematic: 167.012 nA (at least 100) at ff_125_0v90_wcs; 8 values from 167.01 to 330.57
+row startup_final, met on the schematic: 398.521 mV (at least 397, at most 403) at ff_m40_1v32_wcs tramp=10u; 16 values from 398.52 to 400.99
+row loop_r2, met on the schematic: 62.43 deg (at least 55) at ss_m40_0v90_bcs; 8 values from 62.43 to 81.31
+row loop_fvf, met on the schematic: 87.33 deg (at least 55) at ss_m40_0v90_bcs; 8 values from 87.33 to 141.23
+row startup_zero, met on the schematic: 123.27 us (at most 200) at ss_m40_0v90_wcs state=zero; 8 values from 31.945 to 123.27
+row trim_code_crossings, met on the schematic: 2 (at least 2, at most 29) at ss_m40_0v90_wcs passives=bcs temp=27 vdd=1.0; 16 values from 2 to 29
 Not a sign-off. Schematic of gotref_rdac, gotref_startup, sg13g2_inv_1, sg13g2_nand3_1, sg13g2_nor3_1 and 10 more; runs in build/crossings/spec
 ```
 
@@ -134,109 +132,83 @@ Not a sign-off. Schematic of gotref_rdac, gotref_startup, sg13g2_inv_1, sg13g2_n
 
 | bench | crossing | figures |
 |---|---|---|
-| branch | ff_125_0v90_bcs | ptat_na = 140.426, tail_half_na = 140.249, stage2_na = 140.039, mnc_na = 140.124, mh1_na = 92.6652, r2_na = 94.3148, mnk_na = 94.4816, mnc2_na = 140.058, r3_na = 326.697, isp_na = 181.498, isc_na = 93.7124, icv_na = 78.0868, min_na = 78.0868 |
-| branch | ff_125_0v90_wcs | ptat_na = 111.784, tail_half_na = 111.661, stage2_na = 111.488, mnc_na = 111.59, mh1_na = 71.9129, r2_na = 73.588, mnk_na = 73.754, mnc2_na = 111.502, r3_na = 263.667, isp_na = 144.386, isc_na = 73.0052, icv_na = 61.0372, min_na = 61.0372 |
-| branch | ff_m40_1v32_bcs | ptat_na = 140.631, tail_half_na = 140.634, stage2_na = 140.066, mnc_na = 140.551, mh1_na = 93.1638, r2_na = 95.6605, mnk_na = 95.834, mnc2_na = 140.067, r3_na = 323.619, isp_na = 182.01, isc_na = 95.0568, icv_na = 66.7895, min_na = 66.7895 |
-| branch | ff_m40_1v32_wcs | ptat_na = 111.968, tail_half_na = 111.991, stage2_na = 111.543, mnc_na = 111.942, mh1_na = 72.3853, r2_na = 74.886, mnk_na = 75.0619, mnc2_na = 111.538, r3_na = 260.486, isp_na = 144.824, isc_na = 74.2915, icv_na = 50.0343, min_na = 50.0343 |
-| branch | ss_125_0v90_bcs | ptat_na = 140.552, tail_half_na = 140.216, stage2_na = 140.228, mnc_na = 139.919, mh1_na = 182.727, r2_na = 183.444, mnk_na = 183.683, mnc2_na = 140.256, r3_na = 407.219, isp_na = 183.652, isc_na = 182.776, icv_na = 205.001, min_na = 139.919 |
-| branch | ss_125_0v90_wcs | ptat_na = 111.768, tail_half_na = 111.523, stage2_na = 111.517, mnc_na = 111.353, mh1_na = 145.965, r2_na = 146.667, mnk_na = 146.898, mnc2_na = 111.538, r3_na = 325.952, isp_na = 146.041, isc_na = 146.074, icv_na = 157.357, min_na = 111.353 |
-| branch | ss_m40_0v90_bcs | ptat_na = 140.552, tail_half_na = 140.216, stage2_na = 140.228, mnc_na = 139.919, mh1_na = 182.727, r2_na = 183.444, mnk_na = 183.683, mnc2_na = 140.256, r3_na = 407.219, isp_na = 183.652, isc_na = 182.776, icv_na = 205.001, min_na = 139.919 |
-| branch | ss_m40_0v90_wcs | ptat_na = 111.768, tail_half_na = 111.523, stage2_na = 111.517, mnc_na = 111.353, mh1_na = 145.965, r2_na = 146.667, mnk_na = 146.898, mnc2_na = 111.538, r3_na = 325.952, isp_na = 146.041, isc_na = 146.074, icv_na = 157.357, min_na = 111.353 |
-| icmr | ff_125_0v90_bcs | cm_mv = 145.861, upper_mv = 357.03, lower_mv = 80.3678, margin_mv = 80.3678 |
-| icmr | ff_125_0v90_wcs | cm_mv = 145.814, upper_mv = 367.238, lower_mv = 83.3895, margin_mv = 83.3895 |
-| icmr | ff_m40_1v32_bcs | cm_mv = 79.1098, upper_mv = 735.245, lower_mv = 51.1957, margin_mv = 51.1957 |
-| icmr | ff_m40_1v32_wcs | cm_mv = 76.9904, upper_mv = 743.725, lower_mv = 50.7174, margin_mv = 50.7174 |
-| icmr | ss_125_0v90_bcs | cm_mv = 144.126, upper_mv = 260.93, lower_mv = 110.423, margin_mv = 110.423 |
-| icmr | ss_125_0v90_wcs | cm_mv = 142.901, upper_mv = 272.622, lower_mv = 113.234, margin_mv = 113.234 |
-| icmr | ss_m40_0v90_bcs | cm_mv = 78.9629, upper_mv = 220.177, lower_mv = 79.1758, margin_mv = 79.1758 |
-| icmr | ss_m40_0v90_wcs | cm_mv = 76.745, upper_mv = 228.825, lower_mv = 78.7197, margin_mv = 78.7197 |
-| loop | ff_125_0v90_bcs | pm_amp_deg = 60.42, ugf_amp_hz = 1.97e+05, gain_amp_db = 24.52, pm_r2_deg = 73.42, ugf_r2_hz = 1.224e+05, gain_r2_db = 21.12, pm_r3_deg = 88.40, ugf_r3_hz = 8.27e+05, gain_r3_db = 22.32, pm_deg = 60.42 |
-| loop | ff_125_0v90_wcs | pm_amp_deg = 68.37, ugf_amp_hz = 1.411e+05, gain_amp_db = 22.83, pm_r2_deg = 76.34, ugf_r2_hz = 8.77e+04, gain_r2_db = 21.03, pm_r3_deg = 90.33, ugf_r3_hz = 6.688e+05, gain_r3_db = 19.71, pm_deg = 68.37 |
-| loop | ff_m40_1v32_bcs | pm_amp_deg = 62.71, ugf_amp_hz = 2.226e+05, gain_amp_db = 36.93, pm_r2_deg = 60.50, ugf_r2_hz = 2.461e+05, gain_r2_db = 32.38, pm_r3_deg = 78.83, ugf_r3_hz = 2.402e+06, gain_r3_db = 60.56, pm_deg = 60.50 |
-| loop | ff_m40_1v32_wcs | pm_amp_deg = 69.53, ugf_amp_hz = 1.593e+05, gain_amp_db = 37.34, pm_r2_deg = 64.18, ugf_r2_hz = 1.79e+05, gain_r2_db = 32.69, pm_r3_deg = 78.85, ugf_r3_hz = 2.072e+06, gain_r3_db = 61.06, pm_deg = 64.18 |
-| loop | ss_125_0v90_bcs | pm_amp_deg = 57.07, ugf_amp_hz = 2.108e+05, gain_amp_db = 33.73, pm_r2_deg = 65.48, ugf_r2_hz = 1.827e+05, gain_r2_db = 27.14, pm_r3_deg = 80.09, ugf_r3_hz = 1.748e+06, gain_r3_db = 46.74, pm_deg = 57.07 |
-| loop | ss_125_0v90_wcs | pm_amp_deg = 64.02, ugf_amp_hz = 1.56e+05, gain_amp_db = 33.95, pm_r2_deg = 68.57, ugf_r2_hz = 1.345e+05, gain_r2_db = 27.42, pm_r3_deg = 80.51, ugf_r3_hz = 1.456e+06, gain_r3_db = 46.47, pm_deg = 64.02 |
-| loop | ss_m40_0v90_bcs | pm_amp_deg = 62.54, ugf_amp_hz = 2.15e+05, gain_amp_db = 36.97, pm_r2_deg = 54.38, ugf_r2_hz = 3.105e+05, gain_r2_db = 36.56, pm_r3_deg = 77.65, ugf_r3_hz = 2.798e+06, gain_r3_db = 59.99, pm_deg = 54.38 |
-| loop | ss_m40_0v90_wcs | pm_amp_deg = 69.04, ugf_amp_hz = 1.535e+05, gain_amp_db = 37.32, pm_r2_deg = 58.11, ugf_r2_hz = 2.299e+05, gain_r2_db = 37.00, pm_r3_deg = 77.67, ugf_r3_hz = 2.414e+06, gain_r3_db = 60.42, pm_deg = 58.11 |
-| startup | ff_125_0v90_bcs_state_zero | settle_zero_us = 40.611, final_zero_mv = 400.854, code = 23 |
-| startup | ff_125_0v90_bcs_tramp_10u | settle_first_us = 4.966, final_first_mv = 400.854, settle_short_off_us = 5.058, final_short_off_mv = 400.854, settle_long_off_us = 4.967, final_long_off_mv = 400.854, code = 23, settle_us = 5.058 |
-| startup | ff_125_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.854, settle_short_off_us = 0.000, final_short_off_mv = 400.854, settle_long_off_us = 0.000, final_long_off_mv = 400.854, code = 23, settle_us = 0.000 |
-| startup | ff_125_0v90_wcs_state_zero | settle_zero_us = 47.987, final_zero_mv = 399.402, code = 24 |
-| startup | ff_125_0v90_wcs_tramp_10u | settle_first_us = 7.874, final_first_mv = 399.402, settle_short_off_us = 7.966, final_short_off_mv = 399.402, settle_long_off_us = 7.873, final_long_off_mv = 399.402, code = 24, settle_us = 7.966 |
-| startup | ff_125_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 399.402, settle_short_off_us = 0.000, final_short_off_mv = 399.402, settle_long_off_us = 0.000, final_long_off_mv = 399.402, code = 24, settle_us = 0.000 |
-| startup | ff_m40_1v32_bcs_state_zero | no figure printed (failed run) |
-| startup | ff_m40_1v32_bcs_tramp_10u | settle_first_us = 22.748, final_first_mv = 400.279, settle_short_off_us = 24.512, final_short_off_mv = 400.279, settle_long_off_us = 23.960, final_long_off_mv = 400.279, code = 24, settle_us = 24.512 |
-| startup | ff_m40_1v32_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.279, settle_short_off_us = 0.000, final_short_off_mv = 400.279, settle_long_off_us = 0.000, final_long_off_mv = 400.279, code = 24, settle_us = 0.000 |
-| startup | ff_m40_1v32_wcs_state_zero | no figure printed (failed run) |
-| startup | ff_m40_1v32_wcs_tramp_10u | settle_first_us = 31.123, final_first_mv = 398.853, settle_short_off_us = 31.368, final_short_off_mv = 398.853, settle_long_off_us = 31.280, final_long_off_mv = 398.853, code = 26, settle_us = 31.368 |
-| startup | ff_m40_1v32_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 398.853, settle_short_off_us = 0.000, final_short_off_mv = 398.853, settle_long_off_us = 0.000, final_long_off_mv = 398.853, code = 26, settle_us = 0.000 |
-| startup | ss_125_0v90_bcs_state_zero | settle_zero_us = 200.662, final_zero_mv = 401.699, code = 0 |
-| startup | ss_125_0v90_bcs_tramp_10u | settle_first_us = 10.876, final_first_mv = 401.699, settle_short_off_us = 8.143, final_short_off_mv = 401.699, settle_long_off_us = 10.873, final_long_off_mv = 401.699, code = 0, settle_us = 10.876 |
-| startup | ss_125_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 401.699, settle_short_off_us = 0.000, final_short_off_mv = 401.699, settle_long_off_us = 0.000, final_long_off_mv = 401.699, code = 0, settle_us = 0.000 |
-| startup | ss_125_0v90_wcs_state_zero | settle_zero_us = 230.634, final_zero_mv = 397.842, code = 1 |
-| startup | ss_125_0v90_wcs_tramp_10u | settle_first_us = 15.431, final_first_mv = 397.842, settle_short_off_us = 10.802, final_short_off_mv = 397.842, settle_long_off_us = 15.398, final_long_off_mv = 397.842, code = 1, settle_us = 15.431 |
-| startup | ss_125_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 397.842, settle_short_off_us = 0.000, final_short_off_mv = 397.842, settle_long_off_us = 0.000, final_long_off_mv = 397.842, code = 1, settle_us = 0.000 |
-| startup | ss_m40_0v90_bcs_state_zero | no figure printed (failed run) |
-| startup | ss_m40_0v90_bcs_tramp_10u | settle_first_us = 96.799, final_first_mv = 400.549, settle_short_off_us = 88.564, final_short_off_mv = 400.549, settle_long_off_us = 90.617, final_long_off_mv = 400.549, code = 3, settle_us = 96.799 |
-| startup | ss_m40_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.549, settle_short_off_us = 0.000, final_short_off_mv = 400.549, settle_long_off_us = 0.000, final_long_off_mv = 400.549, code = 3, settle_us = 0.000 |
-| startup | ss_m40_0v90_wcs_state_zero | no figure printed (failed run) |
-| startup | ss_m40_0v90_wcs_tramp_10u | settle_first_us = 125.524, final_first_mv = 397.958, settle_short_off_us = 16.582, final_short_off_mv = 397.958, settle_long_off_us = 114.000, final_long_off_mv = 397.958, code = 4, settle_us = 125.524 |
-| startup | ss_m40_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 397.958, settle_short_off_us = 0.000, final_short_off_mv = 397.958, settle_long_off_us = 0.000, final_long_off_mv = 397.958, code = 4, settle_us = 0.000 |
-| trim | ff_125_0v90_bcs | code = 23, vref_untrimmed_mv = 357.880, vref_mv = 400.854, err_pct = 0.2136 |
-| trim | ff_125_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 23, vref_untrimmed_mv = 359.515, vref_mv = 398.202, err_pct = 0.4496 |
-| trim | ff_125_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 350.244, vref_mv = 399.079, err_pct = 0.2302 |
-| trim | ff_125_0v90_bcs_temp_27_vdd_1.0 | code = 23, vref_untrimmed_mv = 359.515, vref_mv = 398.202, err_pct = 0.4496 |
-| trim | ff_125_0v90_wcs | code = 24, vref_untrimmed_mv = 352.777, vref_mv = 399.402, err_pct = 0.1495 |
-| trim | ff_125_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 23, vref_untrimmed_mv = 359.515, vref_mv = 398.202, err_pct = 0.4496 |
-| trim | ff_125_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 350.244, vref_mv = 399.079, err_pct = 0.2302 |
-| trim | ff_125_0v90_wcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 350.244, vref_mv = 399.079, err_pct = 0.2302 |
-| trim | ff_m40_1v32_bcs | code = 24, vref_untrimmed_mv = 358.810, vref_mv = 400.279, err_pct = 0.0699 |
-| trim | ff_m40_1v32_bcs_passives_bcs_temp_27_vdd_1.0 | code = 23, vref_untrimmed_mv = 359.515, vref_mv = 398.202, err_pct = 0.4496 |
-| trim | ff_m40_1v32_bcs_passives_wcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 350.244, vref_mv = 399.079, err_pct = 0.2302 |
-| trim | ff_m40_1v32_bcs_temp_27_vdd_1.0 | code = 23, vref_untrimmed_mv = 359.515, vref_mv = 398.202, err_pct = 0.4496 |
-| trim | ff_m40_1v32_wcs | code = 26, vref_untrimmed_mv = 351.093, vref_mv = 398.853, err_pct = 0.2868 |
-| trim | ff_m40_1v32_wcs_passives_bcs_temp_27_vdd_1.0 | code = 23, vref_untrimmed_mv = 359.515, vref_mv = 398.202, err_pct = 0.4496 |
-| trim | ff_m40_1v32_wcs_passives_wcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 350.244, vref_mv = 399.079, err_pct = 0.2302 |
-| trim | ff_m40_1v32_wcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 350.244, vref_mv = 399.079, err_pct = 0.2302 |
-| trim | ss_125_0v90_bcs | code = 0, vref_untrimmed_mv = 469.126, vref_mv = 401.699, err_pct = 0.4248 |
-| trim | ss_125_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 0, vref_untrimmed_mv = 461.042, vref_mv = 398.468, err_pct = 0.3830 |
-| trim | ss_125_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 451.319, vref_mv = 399.616, err_pct = 0.0959 |
-| trim | ss_125_0v90_bcs_temp_27_vdd_1.0 | code = 0, vref_untrimmed_mv = 461.042, vref_mv = 398.468, err_pct = 0.3830 |
-| trim | ss_125_0v90_wcs | code = 1, vref_untrimmed_mv = 459.070, vref_mv = 397.842, err_pct = 0.5395 |
-| trim | ss_125_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 0, vref_untrimmed_mv = 461.042, vref_mv = 398.468, err_pct = 0.3830 |
-| trim | ss_125_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 451.319, vref_mv = 399.616, err_pct = 0.0959 |
-| trim | ss_125_0v90_wcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 451.319, vref_mv = 399.616, err_pct = 0.0959 |
-| trim | ss_m40_0v90_bcs | code = 3, vref_untrimmed_mv = 447.345, vref_mv = 400.549, err_pct = 0.1374 |
-| trim | ss_m40_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 0, vref_untrimmed_mv = 461.042, vref_mv = 398.468, err_pct = 0.3830 |
-| trim | ss_m40_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 451.319, vref_mv = 399.616, err_pct = 0.0959 |
-| trim | ss_m40_0v90_bcs_temp_27_vdd_1.0 | code = 0, vref_untrimmed_mv = 461.042, vref_mv = 398.468, err_pct = 0.3830 |
-| trim | ss_m40_0v90_wcs | code = 4, vref_untrimmed_mv = 439.220, vref_mv = 397.958, err_pct = 0.5105 |
-| trim | ss_m40_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 0, vref_untrimmed_mv = 461.042, vref_mv = 398.468, err_pct = 0.3830 |
-| trim | ss_m40_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 451.319, vref_mv = 399.616, err_pct = 0.0959 |
-| trim | ss_m40_0v90_wcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 451.319, vref_mv = 399.616, err_pct = 0.0959 |
-
-## Runs that printed no figure
-
-startup at ff_m40_1v32_bcs_state_zero, last lines of its log:
-
-```
-startup: zero state, final vref: 0.346867 is -13.283 % from 0.4, limit +-0.75 %
-```
-
-startup at ff_m40_1v32_wcs_state_zero, last lines of its log:
-
-```
-startup: zero state, final vref: 0.351909 is -12.023 % from 0.4, limit +-0.75 %
-```
-
-startup at ss_m40_0v90_bcs_state_zero, last lines of its log:
-
-```
-startup: zero state, final vref: 0.349089 is -12.728 % from 0.4, limit +-0.75 %
-```
-
-startup at ss_m40_0v90_wcs_state_zero, last lines of its log:
-
-```
-startup: zero state, final vref: 0.354652 is -11.337 % from 0.4, limit +-0.75 %
-```
+| branch | ff_125_0v90_bcs | ptat_na = 139.388, tail_half_na = 139.194, stage2_na = 138.983, mnc_na = 139.055, mh1_na = 145.06, r2_na = 146.514, mnk_na = 139.353, mnc2_na = 146.629, isp_na = 139.163, isc_na = 212.701, min_na = 138.983 |
+| branch | ff_125_0v90_wcs | ptat_na = 111.106, tail_half_na = 110.964, stage2_na = 110.79, mnc_na = 110.883, mh1_na = 113.684, r2_na = 115.146, mnk_na = 111.084, mnc2_na = 115.283, isp_na = 110.941, isc_na = 167.012, min_na = 110.79 |
+| branch | ff_m40_1v32_bcs | ptat_na = 139.504, tail_half_na = 139.447, stage2_na = 138.884, mnc_na = 139.356, mh1_na = 144.728, r2_na = 147.08, mnk_na = 139.57, mnc2_na = 147.188, isp_na = 139.424, isc_na = 213.596, min_na = 138.884 |
+| branch | ff_m40_1v32_wcs | ptat_na = 111.201, tail_half_na = 111.163, stage2_na = 110.719, mnc_na = 111.108, mh1_na = 113.429, r2_na = 115.752, mnk_na = 111.258, mnc2_na = 115.883, isp_na = 111.146, isc_na = 167.95, min_na = 110.719 |
+| branch | ss_125_0v90_bcs | ptat_na = 139.547, tail_half_na = 139.214, stage2_na = 139.225, mnc_na = 138.909, mh1_na = 224.471, r2_na = 225.007, mnk_na = 139.41, mnc2_na = 224.775, isp_na = 139.153, isc_na = 330.567, min_na = 138.909 |
+| branch | ss_125_0v90_wcs | ptat_na = 111.126, tail_half_na = 110.883, stage2_na = 110.876, mnc_na = 110.708, mh1_na = 179.057, r2_na = 179.596, mnk_na = 111.029, mnc2_na = 179.469, isp_na = 110.837, isc_na = 263.786, min_na = 110.708 |
+| branch | ss_m40_0v90_bcs | ptat_na = 139.547, tail_half_na = 139.214, stage2_na = 139.225, mnc_na = 138.909, mh1_na = 224.471, r2_na = 225.007, mnk_na = 139.41, mnc2_na = 224.775, isp_na = 139.153, isc_na = 330.567, min_na = 138.909 |
+| branch | ss_m40_0v90_wcs | ptat_na = 111.126, tail_half_na = 110.883, stage2_na = 110.876, mnc_na = 110.708, mh1_na = 179.057, r2_na = 179.596, mnk_na = 111.029, mnc2_na = 179.469, isp_na = 110.837, isc_na = 263.786, min_na = 110.708 |
+| icmr | ff_125_0v90_bcs | cm_mv = 134.5, upper_mv = 374.697, lower_mv = 71.0521, margin_mv = 71.0521 |
+| icmr | ff_125_0v90_wcs | cm_mv = 132.6, upper_mv = 387.738, lower_mv = 71.9856, margin_mv = 71.9856 |
+| icmr | ff_m40_1v32_bcs | cm_mv = 78.9656, upper_mv = 735.629, lower_mv = 51.1167, margin_mv = 51.1167 |
+| icmr | ff_m40_1v32_wcs | cm_mv = 76.8579, upper_mv = 744.062, lower_mv = 50.6338, margin_mv = 50.6338 |
+| icmr | ss_125_0v90_bcs | cm_mv = 138.356, upper_mv = 271.98, lower_mv = 106.771, margin_mv = 106.771 |
+| icmr | ss_125_0v90_wcs | cm_mv = 136.247, upper_mv = 285.391, lower_mv = 108.737, margin_mv = 108.737 |
+| icmr | ss_m40_0v90_bcs | cm_mv = 78.8795, upper_mv = 220.465, lower_mv = 79.1517, margin_mv = 79.1517 |
+| icmr | ss_m40_0v90_wcs | cm_mv = 76.6883, upper_mv = 229.041, lower_mv = 78.7039, margin_mv = 78.7039 |
+| loop | ff_125_0v90_bcs | pm_amp_deg = 92.64, ugf_amp_hz = 2.196e+05, gain_amp_db = 21.55, pm_r2_deg = 79.95, ugf_r2_hz = 8.306e+04, gain_r2_db = 22.75, pm_fvf_deg = 125.20, ugf_fvf_hz = 1.194e+05, gain_fvf_db = 6.77, pm_deg = 79.95 |
+| loop | ff_125_0v90_wcs | pm_amp_deg = 102.60, ugf_amp_hz = 1.645e+05, gain_amp_db = 19.28, pm_r2_deg = 81.31, ugf_r2_hz = 5.631e+04, gain_r2_db = 27.22, pm_fvf_deg = 141.23, ugf_fvf_hz = 5.445e+04, gain_fvf_db = 3.74, pm_deg = 81.31 |
+| loop | ff_m40_1v32_bcs | pm_amp_deg = 56.01, ugf_amp_hz = 4.497e+05, gain_amp_db = 36.92, pm_r2_deg = 66.66, ugf_r2_hz = 1.943e+05, gain_r2_db = 24.00, pm_fvf_deg = 87.48, ugf_fvf_hz = 4.062e+05, gain_fvf_db = 18.45, pm_deg = 56.01 |
+| loop | ff_m40_1v32_wcs | pm_amp_deg = 56.01, ugf_amp_hz = 3.984e+05, gain_amp_db = 37.32, pm_r2_deg = 70.01, ugf_r2_hz = 1.431e+05, gain_r2_db = 23.79, pm_fvf_deg = 89.56, ugf_fvf_hz = 3.988e+05, gain_fvf_db = 19.49, pm_deg = 56.01 |
+| loop | ss_125_0v90_bcs | pm_amp_deg = 77.49, ugf_amp_hz = 2.972e+05, gain_amp_db = 32.42, pm_r2_deg = 74.37, ugf_r2_hz = 1.257e+05, gain_r2_db = 20.40, pm_fvf_deg = 92.22, ugf_fvf_hz = 2.657e+05, gain_fvf_db = 15.70, pm_deg = 74.37 |
+| loop | ss_125_0v90_wcs | pm_amp_deg = 79.26, ugf_amp_hz = 2.615e+05, gain_amp_db = 32.28, pm_r2_deg = 76.84, ugf_r2_hz = 9.298e+04, gain_r2_db = 20.59, pm_fvf_deg = 95.04, ugf_fvf_hz = 2.546e+05, gain_fvf_db = 16.66, pm_deg = 76.84 |
+| loop | ss_m40_0v90_bcs | pm_amp_deg = 59.89, ugf_amp_hz = 4.244e+05, gain_amp_db = 36.98, pm_r2_deg = 62.43, ugf_r2_hz = 2.291e+05, gain_r2_db = 28.16, pm_fvf_deg = 87.33, ugf_fvf_hz = 3.251e+05, gain_fvf_db = 14.04, pm_deg = 59.89 |
+| loop | ss_m40_0v90_wcs | pm_amp_deg = 59.95, ugf_amp_hz = 3.762e+05, gain_amp_db = 37.32, pm_r2_deg = 65.43, ugf_r2_hz = 1.724e+05, gain_r2_db = 27.89, pm_fvf_deg = 89.72, ugf_fvf_hz = 3.122e+05, gain_fvf_db = 15.49, pm_deg = 59.95 |
+| startup | ff_125_0v90_bcs_state_zero | settle_zero_us = 31.945, final_zero_mv = 399.568, code = 27 |
+| startup | ff_125_0v90_bcs_tramp_10u | settle_first_us = 14.352, final_first_mv = 399.568, settle_short_off_us = 12.640, final_short_off_mv = 399.568, settle_long_off_us = 14.352, final_long_off_mv = 399.568, code = 27, settle_us = 14.352 |
+| startup | ff_125_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 399.568, settle_short_off_us = 0.000, final_short_off_mv = 399.568, settle_long_off_us = 0.000, final_long_off_mv = 399.568, code = 27, settle_us = 0.000 |
+| startup | ff_125_0v90_wcs_state_zero | settle_zero_us = 39.593, final_zero_mv = 400.580, code = 31 |
+| startup | ff_125_0v90_wcs_tramp_10u | settle_first_us = 19.713, final_first_mv = 400.580, settle_short_off_us = 17.415, final_short_off_mv = 400.580, settle_long_off_us = 19.716, final_long_off_mv = 400.580, code = 31, settle_us = 19.716 |
+| startup | ff_125_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.580, settle_short_off_us = 0.000, final_short_off_mv = 400.580, settle_long_off_us = 0.000, final_long_off_mv = 400.580, code = 31, settle_us = 0.000 |
+| startup | ff_m40_1v32_bcs_state_zero | settle_zero_us = 42.372, final_zero_mv = 400.519, code = 27 |
+| startup | ff_m40_1v32_bcs_tramp_10u | settle_first_us = 19.212, final_first_mv = 400.515, settle_short_off_us = 11.948, final_short_off_mv = 400.514, settle_long_off_us = 14.896, final_long_off_mv = 400.515, code = 27, settle_us = 19.212 |
+| startup | ff_m40_1v32_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.523, settle_short_off_us = 0.000, final_short_off_mv = 400.523, settle_long_off_us = 0.000, final_long_off_mv = 400.523, code = 27, settle_us = 0.000 |
+| startup | ff_m40_1v32_wcs_state_zero | settle_zero_us = 52.275, final_zero_mv = 398.527, code = 29 |
+| startup | ff_m40_1v32_wcs_tramp_10u | settle_first_us = 25.836, final_first_mv = 398.521, settle_short_off_us = 18.249, final_short_off_mv = 398.521, settle_long_off_us = 24.779, final_long_off_mv = 398.521, code = 29, settle_us = 25.836 |
+| startup | ff_m40_1v32_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 398.531, settle_short_off_us = 0.000, final_short_off_mv = 398.531, settle_long_off_us = 0.000, final_long_off_mv = 398.531, code = 29, settle_us = 0.000 |
+| startup | ss_125_0v90_bcs_state_zero | settle_zero_us = 98.615, final_zero_mv = 400.782, code = 3 |
+| startup | ss_125_0v90_bcs_tramp_10u | settle_first_us = 17.679, final_first_mv = 400.782, settle_short_off_us = 12.081, final_short_off_mv = 400.782, settle_long_off_us = 17.673, final_long_off_mv = 400.782, code = 3, settle_us = 17.679 |
+| startup | ss_125_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.782, settle_short_off_us = 0.000, final_short_off_mv = 400.782, settle_long_off_us = 0.000, final_long_off_mv = 400.782, code = 3, settle_us = 0.000 |
+| startup | ss_125_0v90_wcs_state_zero | settle_zero_us = 112.751, final_zero_mv = 399.007, code = 5 |
+| startup | ss_125_0v90_wcs_tramp_10u | settle_first_us = 23.430, final_first_mv = 399.007, settle_short_off_us = 16.992, final_short_off_mv = 399.007, settle_long_off_us = 23.401, final_long_off_mv = 399.007, code = 5, settle_us = 23.430 |
+| startup | ss_125_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 399.007, settle_short_off_us = 0.000, final_short_off_mv = 399.007, settle_long_off_us = 0.000, final_long_off_mv = 399.007, code = 5, settle_us = 0.000 |
+| startup | ss_m40_0v90_bcs_state_zero | settle_zero_us = 104.626, final_zero_mv = 400.990, code = 3 |
+| startup | ss_m40_0v90_bcs_tramp_10u | settle_first_us = 48.111, final_first_mv = 400.981, settle_short_off_us = 13.881, final_short_off_mv = 400.988, settle_long_off_us = 17.232, final_long_off_mv = 400.982, code = 3, settle_us = 48.111 |
+| startup | ss_m40_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.989, settle_short_off_us = 0.000, final_short_off_mv = 400.990, settle_long_off_us = 0.000, final_long_off_mv = 400.990, code = 3, settle_us = 0.000 |
+| startup | ss_m40_0v90_wcs_state_zero | settle_zero_us = 123.270, final_zero_mv = 398.969, code = 4 |
+| startup | ss_m40_0v90_wcs_tramp_10u | settle_first_us = 61.023, final_first_mv = 398.959, settle_short_off_us = 19.522, final_short_off_mv = 398.966, settle_long_off_us = 23.207, final_long_off_mv = 398.958, code = 4, settle_us = 61.023 |
+| startup | ss_m40_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 398.968, settle_short_off_us = 0.000, final_short_off_mv = 398.969, settle_long_off_us = 0.000, final_long_off_mv = 398.969, code = 4, settle_us = 0.000 |
+| trim | ff_125_0v90_bcs | code = 27, vref_untrimmed_mv = 353.430, vref_mv = 399.598, err_pct = 0.1005 |
+| trim | ff_125_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
+| trim | ff_125_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
+| trim | ff_125_0v90_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
+| trim | ff_125_0v90_wcs | code = 31, vref_untrimmed_mv = 342.286, vref_mv = 400.612, err_pct = 0.1529 |
+| trim | ff_125_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
+| trim | ff_125_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
+| trim | ff_125_0v90_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
+| trim | ff_m40_1v32_bcs | code = 27, vref_untrimmed_mv = 354.185, vref_mv = 400.569, err_pct = 0.1423 |
+| trim | ff_m40_1v32_bcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
+| trim | ff_m40_1v32_bcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
+| trim | ff_m40_1v32_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
+| trim | ff_m40_1v32_wcs | code = 29, vref_untrimmed_mv = 346.399, vref_mv = 398.587, err_pct = 0.3531 |
+| trim | ff_m40_1v32_wcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
+| trim | ff_m40_1v32_wcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
+| trim | ff_m40_1v32_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
+| trim | ss_125_0v90_bcs | code = 3, vref_untrimmed_mv = 450.627, vref_mv = 400.811, err_pct = 0.2028 |
+| trim | ss_125_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
+| trim | ss_125_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
+| trim | ss_125_0v90_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
+| trim | ss_125_0v90_wcs | code = 5, vref_untrimmed_mv = 438.620, vref_mv = 399.042, err_pct = 0.2394 |
+| trim | ss_125_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
+| trim | ss_125_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
+| trim | ss_125_0v90_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
+| trim | ss_m40_0v90_bcs | code = 3, vref_untrimmed_mv = 451.015, vref_mv = 401.011, err_pct = 0.2528 |
+| trim | ss_m40_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
+| trim | ss_m40_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
+| trim | ss_m40_0v90_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
+| trim | ss_m40_0v90_wcs | code = 4, vref_untrimmed_mv = 443.576, vref_mv = 398.994, err_pct = 0.2514 |
+| trim | ss_m40_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
+| trim | ss_m40_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
+| trim | ss_m40_0v90_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
