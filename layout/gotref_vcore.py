@@ -61,11 +61,11 @@ PNG = os.path.join(ROOT, "doc/gotref_vcore.png")
 SIZE = {
     "unit.A": ("pmos", 4, 2, 1),         # composite PMOS unit, source side (every master
     "unit.B": ("pmos", 16, 0.5, 4),      # and copy of a gate line), and drain side
-    "ptat.MPDA": ("pmos", 4, 20, 1),     # ptat's dummy units on dp: XA long and off
+    "ptat.MPDA": ("pmos", 4, 20, 1),     # ptat's dummy units on dp: XA long, both off
     "amp.M1": ("pmos", 16, 4, 4),        # input pair (M1, M2)
     "amp.M3": ("nmos", 2, 8, 1),         # mirror load and second stage (M3, M4, M6)
-    "mirror.SCA": ("pmos", 6, 2, 1),     # the b*I_C copy into the string, 1.5 units
-    "mirror.SCB": ("pmos", 24, 0.5, 4),
+    "mirror.SCA": ("pmos", 6.28, 2, 1),  # the b*I_C copy into the string, 1.57 units
+    "mirror.SCB": ("pmos", 25.12, 0.5, 4),
     "ctat.MNC": ("nmos", 0.5, 0.13, 1),  # one of MN_C's eight units
     "ctat.MH1": ("nmos", 0.3, 40, 1),
     "ctat.MNK": ("nmos", 2, 2, 1),       # MN_K and each of MN_C2's eight units
@@ -103,9 +103,9 @@ for k in range(8):
     dev(f"ptat.MP2A{k}", "unit.A", f"ptat.p2_{k}", "vg", "ptat.s2")
     dev(f"ptat.MP2B{k}", "unit.B", "dn", "vg", f"ptat.p2_{k}")
 N_PD = 8                                 # ptat's dummy units on dp
-for k in range(N_PD):
-    dev(f"ptat.MPDA{k}", "ptat.MPDA", f"ptat.pd_{k}", "vddp", "vddp")
-    dev(f"ptat.MPDB{k}", "unit.B", "dp", "vg", f"ptat.pd_{k}")
+for k in range(N_PD):                     # vddp -> p1 -> dp, both gates at vddp (off)
+    dev(f"ptat.MPDA{k}", "ptat.MPDA", "ptat.p1", "vddp", "vddp")
+    dev(f"ptat.MPDB{k}", "unit.B", "dp", "vddp", "ptat.p1")
 
 # amp: leaf ports vdd vss inp inn out ib -> vdda vss dn dp vga ib
 dev("amp.M1", "amp.M1", "amp.n1", "dn", "ib")
@@ -220,7 +220,7 @@ COL = 0.7        # Metal3 column pitch in the channel
 
 # Channel: one Metal3 column per net that leaves a row, left to right.
 CHANNEL = [
-    "vddp", "vdda", "dp", "dn", "ptat.s2", "amp.n1", "amp.o1", "amp.oz", "vga", "ib",
+    "vddp", "vdda", "dp", "dn", "ptat.s2", "ptat.p1", "amp.n1", "amp.o1", "amp.oz", "vga", "ib",
     "vss", "vg", "vdd", "vddc", "vgc", "ibm", "ip", "ipm", "ik", "ikm", "x", "xm",
     "c2", "c2m", "ms", "isense", "isp", "isc", "ctat.r", "ctat.rt",
 ]
@@ -554,15 +554,17 @@ def main():
         for u in line:
             items += ([f"ptat.MP1A", "ptat.MP1B"] if u == 0
                       else [f"ptat.MP2A{u - 1}", f"ptat.MP2B{u - 1}"])
+        # p1 (MP1's inner node) also feeds the dummy units' rows: a track of its own
         rows_left.append(dict(items=items + [PD],
-                              sd=["ptat.p[12]*", "vddp", "ptat.s2", "dp", "dn"],
+                              sd=(["ptat.p1"] if 0 in line else []) +
+                                 ["ptat.p2*", "vddp", "ptat.s2", "dp", "dn"],
                               gate=["vg", "vddp"], well="vddp", tie="vddp", side="right"))
     for ks in [range(0, 3), range(3, 6), range(6, N_PD)]:   # dummy units on dp (R10)
         items = [PD]
         for k in ks:
             items += [f"ptat.MPDA{k}", f"ptat.MPDB{k}"]
-        rows_left.append(dict(items=items + [PD], sd=["ptat.pd*", "vddp", "dp"],
-                              gate=["vg", "vddp"], well="vddp", tie="vddp", side="right"))
+        rows_left.append(dict(items=items + [PD], sd=["ptat.p1", "vddp", "dp"],
+                              gate=["vddp"], well="vddp", tie="vddp", side="right"))
     # the input pair common-centroid, each device in two halves: M1 M2 M2 M1
     rows_left.append(dict(items=[("pmos", (4, 4, 1), "ib"), ("part", "amp.M1", 0, 2),
                                  ("part", "amp.M2", 0, 2), ("part", "amp.M2", 1, 2),

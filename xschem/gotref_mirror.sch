@@ -15,7 +15,8 @@ Each copy has its own port, so that the branch bench measures every one:
   ib     2 x vg    -> amp, tail (2 I_P: each half carries I_P, as M6 does), two units
   isense 1 x vg    -> startup sense node (charges it; no DC current once up)
   isp    1 x vg    -> rdac top (a*I_P)
-  isc  1.5 x vgc -> rdac top (b*I_C); a/b = 1/1.5 fitted on tt, slow and fast at once (R12)
+  isc 1.57 x vgc -> rdac top (b*I_C); a/b = 1/1.57 fitted on tt, slow and fast at once (R12),
+         with the PTAT pair's junctions balanced (tc bench curves, schematic)
   x      1 x vgc   -> ctat, top of R2 (the R2 loop's copy)
 Stacks at the slow corner (ss, 0.9 V, -40 C; schematic op, whole circuit):
   vdd 0.900 - copy (XA, XB) - port; vg 0.479, vgc 0.453
@@ -148,8 +149,8 @@ C {devices/lab_pin.sym} 1320 120 0 1 {name=lSPBs lab=asp}
 C {devices/lab_pin.sym} 1320 240 0 1 {name=lSPBd lab=isp}
 C {devices/lab_pin.sym} 1240 180 0 0 {name=lSPBg lab=vg}
 C {devices/lab_pin.sym} 1400 180 0 1 {name=lSPBb lab=vdd}
-T {isc: 1.5 units on vgc (b*I_C into the string): XA 6u/2u, XB 24u/0.5u ng=4} 1600 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=SCA w=6u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {isc: 1.57 units on vgc (b*I_C into the string): XA 6.28u/2u, XB 25.12u/0.5u ng=4} 1600 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=SCA w=6.28u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 370 1320 340 {}
 N 1320 430 1320 460 {}
 N 1280 400 1240 400 {}
@@ -158,7 +159,7 @@ C {devices/lab_pin.sym} 1320 340 0 1 {name=lSCAs lab=vdd}
 C {devices/lab_pin.sym} 1320 460 0 1 {name=lSCAd lab=asc}
 C {devices/lab_pin.sym} 1240 400 0 0 {name=lSCAg lab=vgc}
 C {devices/lab_pin.sym} 1400 400 0 1 {name=lSCAb lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 580 0 0 {name=SCB w=24u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 580 0 0 {name=SCB w=25.12u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 550 1320 520 {}
 N 1320 610 1320 640 {}
 N 1280 580 1240 580 {}

@@ -11,15 +11,20 @@ Equal loads RLP, RLN turn the two branch currents into dp, dn; the amplifier
 forces dp = dn. Unit = composite (self-cascode) PMOS: XA 4u/2u at the source
 side, XB 16u/0.5u ng=4 at the drain side, common gate (same unit as every copy).
 Equal junctions (R10): when hot, every unit's drain (XB) and inner node (XA drain,
-XB source) leak from the n-well into dn; seven dummy units MPD on dp carry the same
-junctions (their XA long and off, their XB on vg, so the inner node's leak reaches dp
-as it reaches dn); an eighth dummy stands for the leak of MP2's eight sources, which sit
-at s2, 70 mV below their well, and feed dn too. With seven, I_P still rose 1.0 % from
-0.9 to 1.32 V at ff 125 C (0.45 % with eight, 4 % with none; schematic dc sweeps).
+XB source) leak from the n-well, and MP2's eight units feed dn with them (and with their
+sources' leak at s2). Eight dummy units MPD give dp the same: each an XA 4u/20u and an
+XB as in MP1, both with the gate at vdd (off), the XA from vdd to p1 and the XB from p1
+to dp, so that their drains sit at dp's bias and their inner junctions at p1's, as MP2's
+sit at dn and at p2. Dummies with their inner node on a node of their own (XB on vg)
+put that node at a drain's reverse bias: it leaked 0.7 nA each at tt, 125 C, against
+0.4 nA for MP2's inner node, and the PTAT current fell 4 % below its trend at 125 C.
+Leak into dp and p1 against dn, p2 and s2 (PSP junction currents, schematic op at
+125 C): 15.10 / 14.97 nA at tt 1.0 V, 21.34 / 20.68 at ff 1.32 V, 12.63 / 12.69 at ss
+0.9 V.
 Stacks at the slow corner (ss, 0.9 V, -40 C; schematic op):
   vdd 0.900 - MP1A - p1 - MP1B - dp 0.077 - RLP - vss      (I_P 111 nA)
   vdd 0.900 - R1 - s2 0.851 - MP2A - p2 - MP2B - dn 0.077 - RLN - vss
-  vdd 0.900 - MPDA (off) - pd - MPDB - dp       (eight dummies)
+  vdd 0.900 - MPDA (off) - p1 - MPDB (off) - dp   (eight dummies)
   vg 0.479 (V_SG 0.42 V); dp, dn <= 0.20 V at slow (R8); 0.143 V at ss 125 C.
 Junction areas: the kit's subcircuits compute as, ad, ps, pd from w and ng.} -700 -320 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 0 0 0 {name=p1 lab=vdd}
@@ -83,17 +88,17 @@ N 220 1020 220 990 {}
 N 220 1080 220 1110 {}
 C {devices/lab_pin.sym} 220 990 0 1 {name=p24 lab=dn}
 C {devices/lab_pin.sym} 220 1110 0 1 {name=p25 lab=vss}
-T {MPD: eight dummy composite units on dp (R10): XA 4u/20u with its gate at vdd (off;
-L = 20 um so that its channel passes less than its junction), XB as in MP1 on vg;
-they give dp the junctions of MP2's seven extra units (drain and inner node) and of its
-sources at s2} 420 1380 0 0 0.25 0.25 {}
+T {MPD: eight dummy composite units on dp (R10), both parts off with the gate at vdd:
+XA 4u/20u from vdd to p1 (L = 20 um: its channel passes less than its junction), XB as
+in MP1 from p1 to dp (its source below its gate: off); they give dp the drains of MP2's
+eight units less MP1's one, and p1 their inner junctions, at the biases of MP2's} 420 1380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPDA[7:0] w=4u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 1370 20 1340 {}
 N 20 1430 20 1460 {}
 N -20 1400 -60 1400 {}
 N 20 1400 100 1400 {}
 C {devices/lab_pin.sym} 20 1340 0 1 {name=lMPDAs lab=vdd}
-C {devices/lab_pin.sym} 20 1460 0 1 {name=lMPDAd lab=pd[7:0]}
+C {devices/lab_pin.sym} 20 1460 0 1 {name=lMPDAd lab=p1}
 C {devices/lab_pin.sym} -60 1400 0 0 {name=lMPDAg lab=vdd}
 C {devices/lab_pin.sym} 100 1400 0 1 {name=lMPDAb lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1660 0 0 {name=MPDB[7:0] w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -101,7 +106,7 @@ N 20 1630 20 1600 {}
 N 20 1690 20 1720 {}
 N -20 1660 -60 1660 {}
 N 20 1660 100 1660 {}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=lMPDBs lab=pd[7:0]}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=lMPDBs lab=p1}
 C {devices/lab_pin.sym} 20 1720 0 1 {name=lMPDBd lab=dp}
-C {devices/lab_pin.sym} -60 1660 0 0 {name=lMPDBg lab=vg}
+C {devices/lab_pin.sym} -60 1660 0 0 {name=lMPDBg lab=vdd}
 C {devices/lab_pin.sym} 100 1660 0 1 {name=lMPDBb lab=vdd}

@@ -27,15 +27,15 @@ C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -700 80 0 0 {name=p3 lab=isum}
 C {devices/ipin.sym} -700 160 0 0 {name=p5 lab=tap[0..31]}
 C {devices/opin.sym} -700 200 0 0 {name=p6 lab=vref}
-T {RB: 2998 squares (about 761 kOhm with its ends at tt 27 C); places tap 0 at 344 mV at isp + isc = 452 nA} 400 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=RB w=0.5u l=1498.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RB: 2913 squares (about 740 kOhm with its ends at tt 27 C); places tap 0 at 344 mV at isp + isc = 465 nA} 400 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=RB w=0.5u l=1456.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 220 20 190 {}
 N 20 280 20 310 {}
 C {devices/lab_pin.sym} 20 190 0 1 {name=p9 lab=t0}
 C {devices/lab_pin.sym} 20 310 0 1 {name=p10 lab=vss}
-T {RS: 31 steps of 34.5 squares (about 8.85 kOhm with ends): 4.0 mV at isp + isc = 452 nA (tt 27 C)
+T {RS: 31 steps of 33.5 squares (about 8.6 kOhm with ends): 4.0 mV at isp + isc = 465 nA (tt 27 C)
 (instance array RS30 .. RS0: RSk from t(k+1) to tk, RS30 from isum to t30)} 400 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=RS[30..0] w=0.5u l=17.26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=RS[30..0] w=0.5u l=16.77u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 470 20 440 {}
 N 20 530 20 560 {}
 C {devices/lab_pin.sym} 20 440 0 1 {name=p11 lab=isum,t[30..1]}

@@ -53,19 +53,19 @@ trim logic's, which are not built yet (signoff/pending).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| function_tt: trimmed error at 27 °C, 1.0 V (trim.err_pct) | ≤ 0.75 % | 0.496 % (code 14) | | | met |
-| function: trimmed error at each corner (trim.err_pct) | ≤ 0.75 % | 0.496 % (code 14) | 0.251 % (code 4) | 0.441 % (code 26) | met |
-| trimmed_accuracy: 30 mismatch samples, tt, every unit its own device (trim.err_pct) | ≤ 0.75 % | worst 0.482 % (sample 5, code 11; codes 9-22) | | | met |
-| untrimmed_spread (trim.vref_untrimmed_mv at code 14, stretch) | reported | mean 394.7 mV, ±3σ 364.3-425.2 mV (3σ 30.5 mV) beside the 124 mV range | | | reported |
-| tc: box method, trimmed at 27 °C (tc.tc_ppm) | ≤ 150 ppm/°C | 112.8 | 109.2 | 80.4 | met |
-| tc_stretch (tc.tc_ppm) | ≤ 80 ppm/°C | 112.8 | 109.2 | 80.4 | missed (stretch) |
-| line, 0.9 to 1.32 V (line.line_pct_per_v) | ≤ 1.5 %/V | 0.37 | 0.28 | 1.33 | met |
-| psrr at 1 kHz, 2 pF (psrr.psrr_1k_db) | ≥ 35 dB | 55.3 | 54.1 | 46.1 | met |
-| startup, 10 µs / 1 ms ramps (startup.settle_us) | ≤ 200 µs | 31.7 / 0 | 61.0 / 0 | 14.4 / 0 | met |
-| phase_margin: the smallest of the amplifier, R2 and follower loops (loop.pm_deg) | ≥ 55° | 63.3 | 60.0 | 80.0 | met |
-| power at 1.0 V, 27 °C (power.power_uw) | ≤ 2.5 µW | 2.19 | | | met |
-| amp_input_range (icmr.margin_mv) | ≥ 0 mV | 80.2 | 78.7 | 74.3 | met |
-| branch_current, -40 to 125 °C (branch.min_na) | ≥ 100 nA | 123.5 | 110.7 | 138.9 | met |
+| function_tt: trimmed error at 27 °C, 1.0 V (trim.err_pct) | ≤ 0.75 % | 0.467 % (code 15) | | | met |
+| function: trimmed error at each corner (trim.err_pct) | ≤ 0.75 % | 0.467 % (code 15) | 0.195 % (code 4) | 0.237 % (code 26) | met |
+| trimmed_accuracy: 30 mismatch samples, tt, every unit its own device (trim.err_pct) | ≤ 0.75 % | worst 0.463 % (sample 2, code 13; codes 11-21) | | | met |
+| untrimmed_spread (trim.vref_untrimmed_mv at code 14, stretch) | reported | mean 395.1 mV, ±3σ 365.6-424.5 mV (3σ 29.4 mV) beside the 124 mV range | | | reported |
+| tc: box method, trimmed at 27 °C (tc.tc_ppm) | ≤ 150 ppm/°C | 40.2 | 39.5 | 58.6 | met |
+| tc_stretch (tc.tc_ppm) | ≤ 80 ppm/°C | 40.2 | 39.5 | 58.6 | met (stretch) |
+| line, 0.9 to 1.32 V (line.line_pct_per_v) | ≤ 1.5 %/V | 0.33 | 0.28 | 1.01 | met |
+| psrr at 1 kHz, 2 pF (psrr.psrr_1k_db) | ≥ 35 dB | 56.1 | 54.2 | 56.1 | met |
+| startup, 10 µs / 1 ms ramps (startup.settle_us) | ≤ 200 µs | 31.7 / 0 | 57.6 / 0 | 13.9 / 0 | met |
+| phase_margin: the smallest of the amplifier, R2 and follower loops (loop.pm_deg) | ≥ 55° | 65.9 | 62.5 | 79.8 | met |
+| power at 1.0 V, 27 °C (power.power_uw) | ≤ 2.5 µW | 2.20 | | | met |
+| amp_input_range (icmr.margin_mv) | ≥ 0 mV | 80.1 | 78.7 | 75.0 | met |
+| branch_current, -40 to 125 °C (branch.min_na) | ≥ 100 nA | 123.5 | 110.7 | 138.7 | met |
 | model_agreement (model.err_mv) | ≤ 1 mV | | | | not built |
 | logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | 0 / ≥ 0 | | | | not built |
 
@@ -73,21 +73,21 @@ The project's own rows (signoff/gotref.toml), same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| startup_rearm_short: power-up after 20 µs off, 10 µs / 1 ms | ≤ 200 µs | 14.3 / 0 | 19.5 / 0 | 13.3 / 0 |
-| startup_rearm_long: power-up after 2 ms off, 10 µs / 1 ms | ≤ 200 µs | 23.3 / 0 | 23.2 / 0 | 14.4 / 0 |
-| startup_final: first power-up's final Vref at the best code | 397-403 mV | 398.0 | 399.0 | 398.2 |
-| startup_zero: from the zero state, supply up (design review R14) | ≤ 200 µs | 88.3 | 123.3 | 29.2 |
-| copy_isp, copy_isc: the copies into the string at their own ports | ≥ 100 nA | 123.6, 235.4 | 110.8, 263.8 | 139.4, 213.6 |
-| loop_r2, loop_fvf: the local loops of ctat | ≥ 55° | 71.2, 90.3 | 65.4, 89.7 | 80.0, 124.1 |
-| trim_code_crossings: best code at 27 °C, 1.0 V, passives bcs / wcs (design review R13) | 2..29 | | 2 / 4 | 26 / 29 |
+| startup_rearm_short: power-up after 20 µs off, 10 µs / 1 ms | ≤ 200 µs | 14.5 / 0 | 19.2 / 0 | 12.8 / 0 |
+| startup_rearm_long: power-up after 2 ms off, 10 µs / 1 ms | ≤ 200 µs | 22.2 / 0 | 21.5 / 0 | 13.9 / 0 |
+| startup_final: first power-up's final Vref at the best code | 397-403 mV | 401.8 | 400.7 | 400.9 |
+| startup_zero: from the zero state, supply up (design review R14) | ≤ 200 µs | 87.2 | 121.4 | 27.8 |
+| copy_isp, copy_isc: the copies into the string at their own ports | ≥ 100 nA | 123.6, 247.8 | 110.8, 277.5 | 139.3, 224.8 |
+| loop_r2, loop_fvf: the local loops of ctat | ≥ 55° | 71.1, 90.3 | 65.4, 89.7 | 79.8, 121.3 |
+| trim_code_crossings: best code at 27 °C, 1.0 V, passives bcs / wcs (design review R13) | 2..29 | | 2 / 3 | 26 / 29 |
 
 The drawn core, `signoff run signoff/gotref_vcore.toml` (same day): DRC 0 errors in the
 kit's KLayout deck (which also ran M1.e, Mn.e, Mn.f, LU.b and TM2.bR), LVS match, extraction
-done; 178.1 x 180.1 µm (32,064 µm², row area ≤ 40,000 µm²); core_branch, the least feed at the
+done; 178.8 x 178.9 µm (31,976 µm², row area ≤ 40,000 µm²); core_branch, the least feed at the
 core's own ports with its start-up and a string load: 110.7 nA (slow). The specification's
 rules of our own (§13), measured on the GDS by layout/wide_spacing.py and judged by
-`make rules`: space beside wide Metal1 12.04 µm (≥ 0.22), wide Metal4 6.045 µm and wide
-Metal5 2.30 µm (≥ 0.24), Metal5 past 10 µm 29.6 µm (≥ 0.6), LU.b 5.2 µm (≤ 20); no wide
+`make rules`: space beside wide Metal1 11.44 µm (≥ 0.22), wide Metal4 6.045 µm and wide
+Metal5 2.30 µm (≥ 0.24), Metal5 past 10 µm 30.3 µm (≥ 0.6), LU.b 5.2 µm (≤ 20); no wide
 Metal2, Metal3 or TopMetal2. signoff can't hold these as rows (its benches must simulate),
 so they stand on signoff/pending with a 'tool:' reason, and `make rules` holds them in CI.
 The crossings of the specification (§12), one run of `make crossings` on 2026-12-25
@@ -95,14 +95,16 @@ The crossings of the specification (§12), one run of `make crossings` on 2026-1
 margins there are the amplifier loop's 56.0° (ff, -40 °C, 1.32 V, bcs), the R2 loop's 62.4°
 (ss, -40 °C, 0.9 V, bcs) and the input range's 50.6 mV (ff, -40 °C, 1.32 V, wcs).
 
-Vref(T) at the three corners, trimmed at 27 °C, from the tc bench of the run above
-(extracted core; doc/vref_tt.png, drawn by benches/tc_plot.py from that run's
-tc_curve.csv files, as `make tc-plot` does). It is a bow with a fall above 100 °C, not yet
-the S-shape of a fully corrected reference: the curvature term lifts the cold end by 2.3 to
-2.9 mV against the same circuit without it (design note "The curvature copy did no useful
-work", with both curves), but its size is short of the bow, and above 100 °C the PTAT
-pair's leak balance (eight dummy units, kept for the line row) pulls Vref down (design note
-"The PTAT pair's drain junctions leak unequally when hot").
+Vref(T) at the three corners, trimmed at 27 °C, from the tc bench on the extracted core
+(doc/vref_tt.png, drawn by benches/tc_plot.py from the tc_curve.csv files of
+`make tc-plot`, which runs the same bench at the three corners). The PTAT pair's junctions
+are balanced when hot (eight dummy units with their inner node at MP1's, design note "The
+PTAT pair's drain junctions leak unequally when hot"), so there is no hot fall; what is
+left is a bow of 2 to 3 mV, not the S-shape of a fully corrected reference. The curvature
+term works and has the right sign (without it the cold end is 0.7 to 1.7 mV lower at every
+corner: design note "The curvature copy did no useful work", with both curves), but its
+size is short of the bow: three attempts to enlarge it, and why it can't be done within
+the power row with this pair, are in the design note "Vref(T) is a bow, not an S".
 
 ![Vref(T) at tt, slow and fast](doc/vref_tt.png)
 
@@ -110,7 +112,7 @@ The drawn core (doc/gotref_vcore.png, written by `make layout` from layout/gotre
 
 ![gotref_vcore layout](doc/gotref_vcore.png)
 
-The supply current at tt, 27 °C is 2.19 µA (power bench), above the specification's
+The supply current at tt, 27 °C is 2.20 µA (power bench), above the specification's
 "about 1.2 µA": every branch carries 100 nA or more at every corner, and the CTAT-fed
 branches fall by about a third when fast and hot. The start-up draws its bleeder once up
 (18 to 69 nA over the corners and crossings, single-device operating points).

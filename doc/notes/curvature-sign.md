@@ -21,26 +21,33 @@ driven from MN_C2's drain, takes the currents that MN_C2 and MN_C bring into r (
 follower), so no resistor has to carry them, and R3, the curvature line vgn with its two
 copies (r, icv) are gone: the supply current fell from 2.43 to 2.16 uA at tt.
 The fraction of r (1, 0.9, 0.75, 0.6, 0.5 tried) and the weight of isc were chosen on the
-three corners at once (design review R12): 0.75 and isc = 1.5 units against isp's one.
+three corners at once (design review R12): 0.75 and isc = 1.5 units against isp's one
+(1.57 units since the pair's junctions were balanced a second time).
 
-**Ablation (one run with the term alone removed).** Scratch dc sweeps of the schematic,
--40 to 125 C in 5 C steps, ammeters on isp and isc, code 13 of the string; with the term:
-the present circuit; without: MN_C's source at vss (x = V_GS(MN_C) only), R2 3000 um
-(I_C at 27 C kept), and the isc weight refitted on the three corners (0.53 of present).
-Each curve is scaled to 400 mV at 27 C (the trim). Vref in mV:
+**Ablation (one run with the term alone removed), present circuit.** Scratch dc sweeps
+of the schematic, -40 to 125 C in 5 C steps, ammeters on isp and isc, code 14 of the
+string; with the term: the present circuit (PTAT pair balanced by eight dummy units with
+their inner node at p1, design note "The PTAT pair's drain junctions leak unequally when
+hot"; isc 1.57 units); without: MN_C's source at vss (x = V_GS(MN_C) only), R2 2900 um
+(I_C at 27 C kept: 308 nA), and the isc weight refitted on the three corners (0.52 of
+present). Each curve is scaled to 400 mV at 27 C (the trim). Vref in mV:
 
-| T (C) | -40 | -25 | -10 | 5 | 20 | 35 | 50 | 65 | 80 | 95 | 110 | 125 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, with | 397.8 | 398.6 | 399.2 | 399.6 | 399.9 | 400.1 | 400.1 | 399.9 | 399.5 | 398.5 | 396.5 | 392.6 |
-| tt, without | 395.2 | 396.7 | 397.9 | 399.0 | 399.8 | 400.4 | 400.7 | 400.8 | 400.6 | 399.6 | 397.4 | 392.8 |
-| ss, with | 397.5 | 398.4 | 399.1 | 399.6 | 399.9 | 400.1 | 400.1 | 400.0 | 399.5 | 398.6 | 396.7 | 392.8 |
-| ss, without | 394.6 | 396.2 | 397.6 | 398.8 | 399.7 | 400.4 | 400.9 | 401.1 | 401.0 | 400.2 | 398.2 | 393.9 |
-| ff, with | 396.0 | 397.1 | 398.2 | 399.1 | 399.8 | 400.4 | 400.8 | 401.0 | 401.0 | 400.7 | 399.8 | 396.8 |
-| ff, without | 393.7 | 395.5 | 397.2 | 398.5 | 399.7 | 400.6 | 401.3 | 401.7 | 401.7 | 401.3 | 400.1 | 397.3 |
+| T (C) | -40 | -25 | -10 | 5 | 20 | 35 | 50 | 65 | 80 | 95 | 110 | 125 | box (ppm/C) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, with | 399.0 | 399.5 | 399.8 | 400.0 | 400.0 | 399.9 | 399.7 | 399.3 | 398.7 | 398.1 | 397.4 | 397.2 | 43.5 |
+| tt, without | 397.7 | 398.6 | 399.3 | 399.8 | 400.0 | 400.0 | 399.7 | 399.3 | 398.6 | 397.8 | 396.9 | 396.5 | 53.7 |
+| ss, with | 398.5 | 399.2 | 399.6 | 399.9 | 400.0 | 399.9 | 399.7 | 399.4 | 398.9 | 398.3 | 397.6 | 397.1 | 43.4 |
+| ss, without | 396.8 | 397.9 | 398.9 | 399.5 | 399.9 | 400.1 | 400.0 | 399.8 | 399.3 | 398.7 | 398.0 | 397.5 | 50.3 |
+| ff, with | 397.3 | 398.2 | 398.9 | 399.5 | 399.9 | 400.1 | 400.2 | 400.1 | 399.9 | 399.8 | 400.0 | 400.7 | 51.2 |
+| ff, without | 396.6 | 397.8 | 398.7 | 399.4 | 399.9 | 400.1 | 400.1 | 399.8 | 399.3 | 398.8 | 398.7 | 399.8 | 53.7 |
 
-Without the term the bow comes back: the cold end falls 2.3 to 2.9 mV further and the
-peak rises, at every corner. With it, the cold half is flat within 2.5 mV, but the curve is
-not yet an S: the correction is short of the bow (an ideal T*lnT term would need about
-2.5 to 3 k/q more, scratch fits), and above 100 C the leak balance of the PTAT pair
-(eight dummy units, chosen for the line row) pulls Vref down by 4 mV at tt and ss. The
-figures that count are the tc bench's on the extracted core (README).
+Without the term the bow comes back: the cold end falls 0.7 to 1.7 mV further at every
+corner, the hot end 0.7 mV (tt) and 0.9 mV (ff) further (at ss it ends 0.4 mV higher), and
+the box grows at all three. With it, the curve is
+flatter but still a bow at tt and ss (at ff the amplifier's offset, which grows when hot,
+turns it up above 110 C): the correction is short of the bow. Why it can't be made large
+enough within the power row, and the three attempts to make it so, are in the design note
+"Vref(T) is a bow, not an S". (The first measurement, before the second junction fix,
+found the cold end 2.3 to 2.9 mV lower without the term; that circuit's hot end fell 4 to
+7 mV from the over-balanced pair.) The figures that count are the tc bench's on the
+extracted core (README).

@@ -30,11 +30,35 @@ does. Scratch dc sweeps of the schematic core (ammeters on the copies, code 13, 
 weights. Present rows: the curvature path of design review R11 and the weights fitted
 on the three corners, code 13 of the present string.)
 
-The eighth unit stands for the leak of MP2's eight sources, which sit at s2, 70 mV below
-their well, and also feed dn; but that junction sits at 70 mV of reverse bias and the
-dummy's at about vdd, so no count balances both the supply and the temperature at once:
-seven leave the fast corner's line at 1.90 %/V (limit 1.5), eight overshoot when hot at
-tt and ss (a droop of 7 mV from 110 to 125 C at tt). Eight are kept: they meet the
-binding line row with margin and keep tc inside 150 ppm/C; the cost is the stretch row
-and the hot droop, listed on signoff/pending. A dummy that sits at the bias of s2 would
-balance both and is the next thing to try.
+The eighth composite unit was kept at first (line met at fast, 1.06 %/V), but it pulled
+I_P 2.4 % below its own trend at tt, 125 C, and Vref fell 7 mV from 110 to 125 C.
+
+**Second fix: the dummies' inner node at p1.** PSP junction currents at a schematic
+operating point (tt, 1.0 V, 125 C) showed why no count of composite dummies could balance
+both the supply and the temperature: a dummy whose XA is off carries only its own leak,
+so its XB (gate on vg) lets its inner node pd fall to a drain's reverse bias. That node
+leaked 0.71 nA, where MP2's inner node p2 (at about 0.1 V of reverse bias, with the unit's
+current flowing) leaks 0.40 nA and MP1's p1 0.25 nA. Now each dummy unit has both parts
+off with the gate at vdd: its XA (4u/20u) runs from vdd to p1 and its XB (16u/0.5u ng=4,
+as MP2's) from p1 to dp. Its drain sits at dp's bias, as MP2's drains sit at dn's, and
+its inner junctions at p1's, beside MP1's; the XB's off-current only shares MP1A's current
+with MP1B, both into dp. Eight such units (seven left dp 1.55 nA short at tt, 125 C).
+Leak into dp and p1 against dn, the p2 nodes and s2 (sums of the PSP junction currents,
+schematic op at 125 C): 15.10 / 14.97 nA at tt 1.0 V, 21.34 / 20.68 at ff 1.32 V, 12.63 /
+12.69 at ss 0.9 V; with the eight composite units, 18.40 / 14.98 nA at tt.
+
+Scratch dc sweeps of the schematic (ammeters on the copies, code 14, -40 to 125 C; line
+at 125 C for fast, the corners' supplies otherwise):
+
+| dummies on dp | isp at 125 C against its -40..60 C trend, tt / ss / ff | line at fast (125 C) | Vref box at code 14, tt / ss / ff |
+|---|---|---|---|
+| 8 composite units (XB on vg) | -2.4 / -2.5 / -1.5 % | 1.33 %/V | 115 / 112 / 78 ppm/C |
+| 7 composite units | not run | 2.15 %/V | 50 / 58 / 105 ppm/C |
+| 7 units, both off, inner node at p1 | not run | 1.75 %/V | 70 / 62 / 179 ppm/C |
+| 8 units, both off, inner node at p1 (present) | -0.2 / -0.2 / -0.8 % | 0.88 %/V | 44 / 43 / 51 ppm/C |
+
+(The present row is with the isc copy refitted to 1.57 units on the three corners at once
+(design review R12); the others with 1.5 units. Box figures at code 14 at every corner,
+trimmed by scaling to 400 mV at 27 C; the signoff run's figures, trimmed by code on the
+extracted core, are in README.) The figures that count are the tc and line rows of the
+signoff run (README).
