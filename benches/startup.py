@@ -15,8 +15,10 @@ The zero state (design review R14): a second transient with the supply already u
 the corner's vdd, started from the gate lines vg, vgc and the sense node isense at
 vdd (.ic without uic: the operating point is solved with those three nets held at vdd,
 so every other node starts where that state leaves it, and they are let go at t = 0).
-Its final Vref (the last 10 us of the record) must also be within 0.75 % of 400 mV, else
-the run fails; settling is the time from t = 0 to Vref staying within 1 % of it.
+Its final Vref (the last 10 us of the record) must also be within 0.75 % of 400 mV;
+settling is the time from t = 0 to Vref staying within 1 % of it. If the final Vref is
+not there, the core did not start: the bench says so and prints the record's length
+(600 us) as settle_zero_us, a bound that the row can't meet.
 The bench parameter state chooses the case: unset or "ramps", the three power-ups
 (needs tramp; prints settle_us, the worst of the three, and each power-up's figures);
 "zero", the zero state alone (no tramp; prints settle_zero_us, final_zero_mv). Either
@@ -89,14 +91,32 @@ wrdata startup_zero.txt v(vref) v(xdut.xcore.vg)
 """
     gb.simulate("startup_zero", gb.deck(f"startup: zero state, code {code}", body, c), c)
     t, vref, vg = gm.read_wrdata_vectors(c.dir / "startup_zero.txt", 2)
-    if abs(vg[0] - c.vdd) > 1e-3:
-        raise gm.BadDataError(f"zero state: vg starts at {vg[0]:.4f} V, not at vdd {c.vdd:g} V")
+    return zero_figures(t, vref, vg, c.vdd)
+
+
+def zero_figures(t, vref, vg, vdd, stop=ZERO_STOP):
+    """(settling in s, final Vref in V, started) of a zero-state record.
+
+    The record must start with vg at vdd (the zero state), else BadDataError. Its final
+    Vref is the mean of the last FINAL_WINDOW. If that is within 0.75 % of 400 mV, the
+    settling is the time from t = 0 to Vref staying within 1 % of it. If it is not, the
+    core did not start (or settled in a wrong state): the settling returned is the
+    record's length, stop (600 us), a bound that the row (at most 200 us) can't meet,
+    and started is False, so that the row fails with a figure."""
+    t = np.asarray(t, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    vg = np.asarray(vg, dtype=float)
+    if not (t.size == vref.size == vg.size) or t.size < 3:
+        raise gm.BadDataError("zero state: records of unequal or too short length")
+    if abs(vg[0] - vdd) > 1e-3:
+        raise gm.BadDataError(f"zero state: vg starts at {vg[0]:.4f} V, not at vdd {vdd:g} V")
     last = vref[t >= t[-1] - FINAL_WINDOW]
     if last.size < 3:
         raise gm.BadDataError("zero state: too few points in the final window")
     final = float(last.mean())
-    gm.require_within(final, gm.VREF_TARGET_V, 0.75, "zero state, final vref")
-    return gm.settle_time(t, vref, 0.0, final, 0.01), final
+    if not gm.within(final, gm.VREF_TARGET_V, 0.75):
+        return float(stop), final, False
+    return gm.settle_time(t, vref, 0.0, final, 0.01), final, True
 
 
 def main():
@@ -106,7 +126,10 @@ def main():
         raise gm.BadDataError(f"SIGNOFF_STATE = {state!r}: expected ramps or zero")
     code = gm.best_code(op_taps(c))
     if state == "zero":
-        settle0, final0 = zero_state(c, code)
+        settle0, final0, started = zero_state(c, code)
+        if not started:
+            print(f"startup: zero state: final Vref {final0 * 1e3:.3f} mV is not within 0.75 % "
+                  f"of 400 mV: no start within the {ZERO_STOP * 1e6:.0f} us record")
         print(f"settle_zero_us = {settle0 * 1e6:.3f}")
         print(f"final_zero_mv = {final0 * 1e3:.3f}")
         print(f"code = {code}")

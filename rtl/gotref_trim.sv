@@ -1,9 +1,9 @@
 // gotref_trim: the trim decoder of Gotref (Gotref specification, §3).
 //
 // A one-hot 5-to-32 decoder from the trim pins to the 32 tap switches of the
-// output resistor. Code k selects tap k; the taps sit at 348 + 4*k mV at
-// nominal current, so code 0 is the lowest tap (348 mV), code 13 is 400 mV
-// nominal and code 31 the highest (472 mV).
+// output resistor. Code k selects tap k; the taps sit at about 344 + 4*k mV
+// at nominal current, so code 0 is the lowest tap (about 344 mV), code 14 is
+// 400 mV nominal and code 31 the highest (about 468 mV).
 //
 // The tap switches are NMOS with vdd on the selected gate: a PMOS switch with
 // only the tap voltage (0.35-0.47 V) across its gate does not turn on at the
@@ -16,7 +16,7 @@
 // decode of drive-strength-1 cells.
 
 module gotref_trim (
-    input  logic [4:0]  trim,   // trim code: 0 = lowest tap, 13 = 400 mV nominal
+    input  logic [4:0]  trim,   // trim code: 0 = lowest tap, 14 = 400 mV nominal
     output logic [31:0] tap     // tap[k] high turns on the switch of tap k
 );
 
