@@ -7,6 +7,9 @@
 #   make rules  the drawn core's wide-line spaces and LU.b, measured and judged by
 #               layout/wide_spacing.py (Gotref specification, §13)
 #   make tc-plot  the Vref(T) curves of the tc bench at tt, slow and fast, as doc/vref_tt.png
+#   make plots  the datasheet's curves (doc/datasheet.md): tc-plot, then the line, psrr,
+#               startup and noise benches at tt, slow and fast and the trim bench over the
+#               30-sample mismatch run at tt, drawn by benches/plots.py into doc/ (outside CI)
 #   make crossings  each block's shortest bench at the eight crossings of
 #               benches/crossings.toml (outside CI, about 30 minutes), into doc/crossings.md
 #   make layout   the drawn core: build/layout/gotref_vcore.gds and doc/gotref_vcore.png,
@@ -15,7 +18,7 @@
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all sim test pytest signoff rules pending tc-plot crossings layout clean
+.PHONY: all sim test pytest signoff rules pending tc-plot plots crossings layout clean
 all: netlists logic
 
 include mk/xschem.mk
@@ -48,6 +51,17 @@ tc-plot: all layout
 	signoff sim signoff/gotref.toml tc --corner tt,slow,fast --samples 0
 	$(PYTHON) benches/tc_plot.py doc/vref_tt.png \
 		$(foreach c,tt slow fast,build/signoff/gotref.sim.tc/spec/tc/$(c)/tc_curve.csv)
+
+# The datasheet's curves, outside CI (like tc-plot; matplotlib is needed here only): each
+# bench run by signoff sim into its own folder, at most three simulations at once, then
+# drawn by benches/plots.py, which fails on a missing, garbled or foreign curve. Vref(T)
+# is tc-plot's doc/vref_tt.png; the layout picture is make layout's doc/gotref_vcore.png.
+PLOTS_CURVES_CMD := signoff sim -j 3 signoff/gotref.toml line psrr startup noise --corner tt,slow,fast --samples 0 --out build/plots/curves
+PLOTS_MISMATCH_CMD := signoff sim -j 3 signoff/gotref.toml trim --corner tt --samples 30 --out build/plots/mismatch
+plots: tc-plot
+	$(PLOTS_CURVES_CMD)
+	$(PLOTS_MISMATCH_CMD)
+	$(PYTHON) benches/plots.py build/plots/curves build/plots/mismatch doc
 
 # The core's layout script places the kit's PCells, which KLayout loads from the kit.
 layout:

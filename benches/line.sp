@@ -3,6 +3,8 @@
 * A DC sweep of the supply; every point must show the core running (dp above 30 mV,
 * Vref between 0.3 and 0.5 V), else nothing is printed and the row fails.
 * line_pct_per_v = |Vref(1.32 V) - Vref(0.9 V)| / mean(Vref) / 0.42 V * 100
+* The curve (supply, Vref) is written to line_curve.txt in the run folder for the
+* datasheet's plot (make plots).
 .include spice/gotref_vcore.spice
 .include spice/gotref_core.spice
 .include spice/gotref.spice
@@ -19,6 +21,7 @@ CL vref 0 2p
 .control
 set num_threads=1
 dc vdd 0.9 1.32 0.01
+wrdata line_curve.txt v(vref)
 let n = length(v(vref))
 let v09 = v(vref)[0]
 let v132 = v(vref)[n-1]

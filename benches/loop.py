@@ -12,10 +12,18 @@ The break sits on a port pair of the drawn core gotref_vcore (spice/gotref_vcore
 which holds the core's wiring): the probe goes from the pair's driver side to its load
 side, every other pair is joined, and the start-up, rdac and trim logic (code 14, 2 pF
 on vref) are attached as in the macro.
+A self-biased core has a dead dc state besides its running one, and ngspice's operating
+point can land in it (dp near 0: at ss, -40 C, 0.9 V with bcs passives, for the follower
+loop's deck, dp 1.1 mV; a transient from there runs up to the working state). An
+operating point with dp below 30 mV is therefore redone once from the running state: a
+600 us transient of the same deck from it, whose final values of the macro's nets seed
+(.nodeset) the operating point of the ac runs. The core must then run (dp above 30 mV),
+else the run fails.
 Prints pm_deg (the smallest margin of the three), and pm_LOOP_deg, ugf_LOOP_hz,
 gain_LOOP_db for each.
 """
 
+import math
 import sys
 
 import numpy as np
@@ -34,15 +42,39 @@ PORTS = [("vdd", "vdd"), ("vddp", "vdd"), ("vdda", "vdd"), ("vddc", "vdd"), ("vs
          ("dn", "dn")]
 
 
-def core(loop):
-    """gotref_vcore with one loop broken by the probe, and the rest of the macro."""
+def loop_nets(loop):
+    """The macro's nets (port -> net) with loop broken: the load side of the break gets a
+    net of its own; the driver side keeps the macro's name."""
     driver, load = BREAKS[loop]
     nets = dict(PORTS)
     if nets[driver] != nets[load]:
         raise gm.BadDataError(f"{loop}: {driver} and {load} are not one net in the macro")
-    # the load side gets a net of its own (the start-up stays on vg's load side, as
-    # ptat and the mirror); the driver side keeps the macro's name
     nets[load] = load + "_load"
+    return nets
+
+
+def seed_nets(loop):
+    """The nets whose settled values seed a redone operating point: every net of the
+    macro's ports but the supply and ground, and vref."""
+    return sorted(set(loop_nets(loop).values()) - {"vdd", "0"}) + ["vref"]
+
+
+def nodeset_lines(values):
+    """.nodeset lines for {net: volts}; a value that is not finite raises."""
+    if not values:
+        raise gm.BadDataError("no values to seed the operating point")
+    out = []
+    for net, v in sorted(values.items()):
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise gm.BadDataError(f"seed of {net}: {v!r} is not a number")
+        out.append(f".nodeset v({net})={v:.6g}")
+    return "\n".join(out)
+
+
+def core(loop):
+    """gotref_vcore with one loop broken by the probe, and the rest of the macro."""
+    driver, load = BREAKS[loop]
+    nets = loop_nets(loop)
     net_of_driver = nets[driver]
     ports = " ".join(nets[p] for p, _ in PORTS)
     taps = " ".join(f"tap{k}" for k in range(gb.N_TAPS))
@@ -58,10 +90,32 @@ Ii 0 {net_of_driver} dc 0 ac 0
 """
 
 
-def run(c, loop):
+def settled(c, loop):
+    """{net: volts} of seed_nets(loop) at the end of a 600 us transient of the loop's
+    deck from its operating point."""
+    nets = seed_nets(loop)
+    lets = "\n".join(f"let s_{n} = v({n})[length(v({n})) - 1]" for n in nets)
+    body = f"""Vdd vdd 0 {c.vdd}
+{core(loop)}
+.control
+set num_threads=1
+option rshunt=1e12
+tran 1u 600u
+{lets}
+print {' '.join('s_' + n for n in nets)}
+.endc
+"""
+    text = gb.deck(f"loop: {loop} loop, settling transient", body, c, levels=[gb.VCORE, gb.LOGIC])
+    log = gb.simulate(f"loop_{loop}_settle", text, c)
+    vals = gm.require(gm.read_prints(log), [f"s_{n}" for n in nets])
+    return {n: vals[f"s_{n}"] for n in nets}
+
+
+def run(c, loop, seeds=None):
     drv = dict(PORTS)[BREAKS[loop][0]]
     body = f"""Vdd vdd 0 {c.vdd}
 {core(loop)}
+{nodeset_lines(seeds) if seeds else ""}
 .control
 set num_threads=1
 op
@@ -82,6 +136,10 @@ wrdata loop_{loop}.txt br bi cr ci
     log = gb.simulate(f"loop_{loop}", text, c)
     dp = gm.require(gm.read_prints(log), ["v(dp)"])["v(dp)"]
     if dp < 0.03:
+        if seeds is None:
+            print(f"loop: {loop}: operating point in a dead state (dp = {dp:.4f} V): "
+                  f"redone from a settling transient")
+            return run(c, loop, settled(c, loop))
         raise gm.SpecError(f"{loop}: core not running in the operating point (dp = {dp:.4f} V)")
     f, br, bi, cr, ci = gm.read_wrdata_vectors(c.dir / f"loop_{loop}.txt", 4)
     t = gm.tian_loop_gain(br + 1j * bi, cr + 1j * ci)

@@ -2,6 +2,8 @@
 * Whole circuit at code 14, trim pins strapped through 10 kOhm to the supply (ripple
 * reaches them too). 1 V ac on the supply; psrr_1k_db = -20 log |vref / vdd| at 1 kHz.
 * The operating point must show the core running, else nothing is printed.
+* The curve (frequency, |vref / vdd| in dB) is written to psrr_curve.txt in the run
+* folder for the datasheet's plot (make plots).
 .include spice/gotref_vcore.spice
 .include spice/gotref_core.spice
 .include spice/gotref.spice
@@ -25,6 +27,7 @@ if dp > 0.03 & vr > 0.3 & vr < 0.5
   set alive = 1
 end
 ac dec 20 10 1meg
+wrdata psrr_curve.txt vdb(vref)
 meas ac g1k find vdb(vref) at=1k
 meas ac g10k find vdb(vref) at=10k
 let psrr = -g1k

@@ -77,3 +77,33 @@ def test_probe_in_ngspice(tmp_path):
     expect = 10 * 1e-3 * r / ((1 + s * 10e3 * 15.9e-9) * (1 + s * r * 15.9e-12))
     assert np.allclose(t, expect, rtol=1e-4)
     assert gm.phase_margin(f, t)[0] == pytest.approx(gm.phase_margin(f, expect)[0], abs=0.05)
+
+
+# --- the loop bench's redone operating point (benches/loop.py) ---
+
+import loop  # noqa: E402
+
+
+def test_seed_nets_follow_the_break():
+    # the load side of each break has its own net, and it is seeded; supply and ground not
+    assert "ms_load" in loop.seed_nets("fvf") and "c2" in loop.seed_nets("fvf")
+    assert "vg_load" in loop.seed_nets("amp") and "x_load" in loop.seed_nets("r2")
+    assert "ms_load" not in loop.seed_nets("amp")
+    for lp in loop.LOOPS:
+        nets = loop.seed_nets(lp)
+        assert "vdd" not in nets and "0" not in nets and "vref" in nets
+        assert len(nets) == len(set(nets))
+
+
+def test_nodeset_lines_known_answer():
+    text = loop.nodeset_lines({"vg": 0.4716742, "dp": 0.0788781})
+    assert text.splitlines() == [".nodeset v(dp)=0.0788781", ".nodeset v(vg)=0.471674"]
+
+
+def test_nodeset_lines_garbled_fail():
+    with pytest.raises(gm.BadDataError):
+        loop.nodeset_lines({})
+    with pytest.raises(gm.BadDataError):
+        loop.nodeset_lines({"vg": float("nan")})
+    with pytest.raises(gm.BadDataError):
+        loop.nodeset_lines({"vg": "0.47"})
