@@ -43,13 +43,16 @@ simulated as their transistors. Top ports: `vdd vss trim4 trim3 trim2 trim1 trim
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/gotref.toml` on 2026-12-25
-(its tables: build/signoff/gotref/spec/table.md and values.csv), with gotref_vcore **extracted**
-from its layout (capacitance, parasitics "c") and the start-up, the output string and the
-trim logic as **schematic**; signoff calls such a run "on the schematic" since part of it is.
-Corners: tt (tt, 1.0 V, 27 °C), slow (ss, 0.9 V, -40 °C, resistors and capacitors wcs), fast
-(ff, 1.32 V, 125 °C, bcs). The run ends SIGNOFF OPEN: the rows not met are the model's and the
-trim logic's, which are not built yet (signoff/pending).
+Every figure below comes from one run of `make signoff` (`signoff run` on each configuration)
+on 2026-12-25 (its tables: build/signoff/gotref/spec/table.md and values.csv), with
+gotref_vcore **extracted** from its layout (capacitance, parasitics "c") and the start-up,
+the output string and the trim logic as **schematic**; signoff calls such a run "on the
+schematic" since part of it is. Corners: tt (tt, 1.0 V, 27 °C), slow (ss, 0.9 V, -40 °C,
+resistors and capacitors wcs), fast (ff, 1.32 V, 125 °C, bcs). `signoff run
+signoff/gotref.toml` ends **SIGNOFF PASS**: every row of the specification met at every
+corner, and the four planted faults caught. `signoff run signoff/gotref_vcore.toml` ends
+SIGNOFF OPEN: DRC, LVS, extraction and its fault pass, and its five rows of our own layout
+rules stand on signoff/pending with a 'tool:' reason (below).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -66,8 +69,11 @@ trim logic's, which are not built yet (signoff/pending).
 | power at 1.0 V, 27 °C (power.power_uw) | ≤ 2.5 µW | 2.20 | | | met |
 | amp_input_range (icmr.margin_mv) | ≥ 0 mV | 80.1 | 78.7 | 75.0 | met |
 | branch_current, -40 to 125 °C (branch.min_na) | ≥ 100 nA | 123.5 | 110.7 | 138.7 | met |
-| model_agreement (model.err_mv) | ≤ 1 mV | | | | not built |
-| logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | 0 / ≥ 0 | | | | not built |
+| model_agreement: largest \|model - whole circuit\|, -40 to 125 °C, code 16 (model.err_mv) | ≤ 1 mV | 0.230 (model 403.66, circuit 403.43 mV at 110 °C) | 0.227 (453.94, 453.71 at 110 °C) | 0.268 (364.25, 364.52 at 115 °C) | met |
+| logic_bench: codes failing, RTL and gate level around the model (logic.failures) | 0 | 0 of 64 (no analog corner) | | | met |
+| logic_reset: unknown taps after power-up with the pins driven (logic.unknown_outputs) | 0 | 0 of 1024 (no analog corner) | | | met |
+| logic_route: violations after detailed routing, stock flow (flow.route_violations) | 0 | 0 | | | met |
+| logic_slack_slow / logic_slack_fast: worst setup or hold slack, 5 % derate, the flow's slow and fast Liberty (flow.slack_*_ns) | ≥ 0 ns | 4.157 / 4.062 (hold) | | | met |
 
 The project's own rows (signoff/gotref.toml), same run:
 
@@ -80,6 +86,16 @@ The project's own rows (signoff/gotref.toml), same run:
 | copy_isp, copy_isc: the copies into the string at their own ports | ≥ 100 nA | 123.6, 247.8 | 110.8, 277.5 | 139.3, 224.8 |
 | loop_r2, loop_fvf: the local loops of ctat | ≥ 55° | 71.1, 90.3 | 65.4, 89.7 | 79.8, 121.3 |
 | trim_code_crossings: best code at 27 °C, 1.0 V, passives bcs / wcs (design review R13) | 2..29 | | 2 / 3 | 26 / 29 |
+
+The four planted faults (Gotref specification, §11; patches in tests/faults/, each planted
+by signoff in a copy of the project), same run, each caught:
+
+| fault | the slip | caught by |
+|---|---|---|
+| tap_bus_one_up | the trim decoder's outputs wired one tap up at the top level (spice/gotref.spice), which no block simulation sees | model_agreement: 3.86 to 4.54 mV at the three corners (limit 1 mV) |
+| startup_pulldown_open | the start-up's pull-down MS left unconnected (xschem/gotref_startup.sch) | startup_zero: 600 µs, the record's length, at tt and slow (the core never starts; at fast it still starts from its own leakage, 32.6 µs) |
+| trim_off_by_one | the decoder selects tap k+1 for code k (rtl/gotref_trim.sv) | logic_bench: 64 failing codes (RTL and gate level) |
+| layout_mp2_drain_on_dp | the layout script draws one of MP2's eight units with its drain on dp (layout/gotref_vcore.py) | LVS of gotref_vcore (signoff/gotref_vcore.toml) |
 
 The drawn core, `signoff run signoff/gotref_vcore.toml` (same day): DRC 0 errors in the
 kit's KLayout deck (which also ran M1.e, Mn.e, Mn.f, LU.b and TM2.bR), LVS match, extraction
@@ -114,8 +130,24 @@ The drawn core (doc/gotref_vcore.png, written by `make layout` from layout/gotre
 
 The supply current at tt, 27 °C is 2.20 µA (power bench), above the specification's
 "about 1.2 µA": every branch carries 100 nA or more at every corner, and the CTAT-fed
-branches fall by about a third when fast and hot. The start-up draws its bleeder once up
-(18 to 69 nA over the corners and crossings, single-device operating points).
+branches fall by about a third when fast and hot. Once up, the start-up costs 38.5 to
+50.2 nA at tt, 20.6 to 31.4 nA at slow and 145.5 to 228.4 nA at fast over -40 to 125 °C
+(scratch runs of the branch bench's deck with ammeters on the start-up, datasheet §7); at
+fast most of it is its bleeder's gate current through thin oxide, which is not answered in
+the design yet (design note "The start-up's bleeder leaks through its gate when fast and
+hot").
+
+The real-number model, model/gotref_model.sv (module gotref_model: trim[4:0], real vdd,
+real temp_c in, real vref and a valid flag out; gotref_model_core takes the decoder's
+taps), reads like its equations: I_P from V_T·ln8 over R1, I_C from MN_C's V_GS and 3/4
+of the curvature pair's r over R2, the copies' weights, the string's taps with each
+resistor's TC, the supply slope, and valid below the supply where the core runs. The
+model bench (benches/model.py) takes its parameters at each corner from block simulations
+of that corner (the core with its copies into fixed voltages, and the string alone, each
+at five temperatures), never from the whole circuit's curve, then compares it with the
+whole circuit at code 16 from -40 to 125 °C (model_agreement above).
+
+The datasheet is doc/datasheet.md, with its curves drawn by `make plots`.
 
 ## Commands
 
@@ -126,6 +158,8 @@ branches fall by about a third when fast and hot. The start-up draws its bleeder
     make layout  # the drawn core: build/layout/gotref_vcore.gds and doc/gotref_vcore.png
     make rules   # wide-line spaces and LU.b of the drawn core, measured and judged
     make tc-plot # Vref(T) of the tc bench at tt, slow and fast, as doc/vref_tt.png
+    make plots   # the datasheet's curves (tc-plot, line, psrr, startup, noise and the
+                 # mismatch run's trim), outside CI, into doc/*.png
     make crossings # each block's shortest bench at the eight crossings of the
                  # specification (§12), outside CI, into doc/crossings.md
 
@@ -136,14 +170,18 @@ The project needs `signoff`, the team's tested sign-off command (see `signoff he
 the project writes benches and circuits, never the checks signoff makes. The last line
 of a signoff run decides: only **SIGNOFF PASS** is signed off. While rows stand on
 signoff/pending the verdict is SIGNOFF OPEN.
+`.ci/run` also needs Icarus Verilog (iverilog, vvp), OpenROAD and the stock flow in
+$FLOW_HOME (the trim logic's flow), beside ngspice, xschem, Yosys, KLayout, Magic and
+Netgen.
 
 ## Files
 
 xschem/ leaf cells; spice/ the levels above; layout/ the core's layout script and the
-rule-measuring script; rtl/ and flow/ the trim logic and its synthesis; mk/ the Makefile's parts; benches/ the benches (plain ngspice decks, and
-Python command benches for trim, tc, startup and loop; benches/crossings.toml the
+rule-measuring script; model/ the real-number model; rtl/ and flow/ the trim logic, its
+synthesis and its run of the stock OpenROAD flow; mk/ the Makefile's parts; benches/ the benches (plain ngspice decks, and
+Python command benches for trim, tc, startup, loop, model, logic and flow; benches/crossings.toml the
 crossings' corners, with their measurement code in
-benches/gotref_meas.py); tests/ the measurement tests; signoff/ the configurations
+benches/gotref_meas.py); tests/ the measurement tests (tests/faults/ the planted faults' patches); signoff/ the configurations
 (gotref.toml for the circuit, gotref_vcore.toml for the drawn core), the locked limits'
-copy and the pending list; doc/ the review table (doc/review.md), the
+copy and the pending list; doc/ the datasheet (doc/datasheet.md), the review table (doc/review.md), the
 second review's cases (doc/design_review.rst), design notes (doc/notes/) and plots.

@@ -1,13 +1,17 @@
-# Gotref: 400 mV always-on voltage reference, IHP SG13G2 (datasheet, draft)
+# Gotref: 400 mV always-on voltage reference, IHP SG13G2 (datasheet)
 
-**Draft.** Every figure below comes from the `signoff sim` runs of the present circuit
-listed under "Runs" (2026-12-25), or from a scratch ngspice run named beside it. None is
-from `signoff run`, so nothing here is signed off: only a whole `signoff run` ending in
-SIGNOFF PASS is, and the pending rows (the model, the trim logic's bench and flow, the
-planted faults) still stand. "Extracted core" below means: the drawn core gotref_vcore
-simulated as extracted from its layout (capacitance), with the start-up, the output
-string and the trim logic as schematic (signoff's table calls such a run "on the
-schematic", since part of it is). No figure here comes from the model.
+Every figure below comes from the runs listed under "Runs" (section 12, all on
+2026-12-25, on the present circuit): `signoff sim` runs of the benches (A to D), scratch
+ngspice runs named beside their figures (E to G), and one `make signoff` (H), in which
+`signoff run signoff/gotref.toml` ends SIGNOFF PASS (every row of the specification met at
+tt, slow and fast, the four planted faults caught) and `signoff run
+signoff/gotref_vcore.toml` ends SIGNOFF OPEN with only its five rows of our own layout
+rules pending (signoff can't hold a geometry measurement as a row; `make rules` holds
+them). Run H gave the same figures as runs B and C for every row they share. "Extracted
+core" below means: the drawn core gotref_vcore simulated as extracted from its layout
+(capacitance), with the start-up, the output string and the trim logic as schematic
+(signoff's table calls such a run "on the schematic", since part of it is). No figure here
+comes from the model, except its own agreement (section 10).
 
 ## 1 Summary
 
@@ -107,12 +111,11 @@ of the same view, not a bench of the project. Runs A to D, E to G: section 12.
 | output noise density at 1 kHz | .noise, code 14, 2 pF (an estimate) | 2.73 (fast) | 2.87 | 3.13 (slow) | µV/√Hz | X | A, noise |
 | output noise, 0.1 to 10 Hz | as above | 170 (fast) | 182 | 201 (slow) | µV rms | X | A, noise |
 | output noise, 10 Hz to 100 kHz | as above | 362.6 (tt) | 362.6 | 366.2 (slow) | µV rms | X | A, noise |
+| model agreement: largest \|model - whole circuit\| | code 16, -40 to 125 °C in 5 °C steps, corner's supply | 0.227 (slow) | 0.230 | 0.268 (fast) | mV | model against X | H, model |
 
-Not run for this draft: the crossings of the specification (§12) on the present circuit;
-TC at the process/passive crossings; the line and PSRR benches at each corner's best code
-(they run at code 14); settling after a code change; the start-up at supply ramps other
-than 10 µs and 1 ms; the trim pins' input current and capacitance; the model's agreement
-(see README).
+Not run: TC at the process/passive crossings; the line and PSRR benches at each corner's
+best code (they run at code 14); settling after a code change; the start-up at supply
+ramps other than 10 µs and 1 ms; the trim pins' input current and capacitance.
 
 ## 5 Curves
 
@@ -168,8 +171,7 @@ estimate from .noise (section 8).
 from layout/gotref_vcore.py): resistor arrays at the bottom under the two MIM capacitors,
 ptat and amp rows on the left, ctat and mirror rows on the right, a channel of Metal3
 columns between them. Its bounding box, read from the GDS of `make layout`: 178.8 x
-178.9 µm. Its DRC was not run for this draft; the extraction in runs A to D reported
-"Circuits match uniquely" from netgen.
+178.9 µm. DRC 0 errors and LVS match (run H, signoff/gotref_vcore.toml).
 
 ![gotref_vcore layout](gotref_vcore.png)
 
@@ -230,8 +232,9 @@ This one draws its bleeder: 21 to 50 nA at tt and slow, the price of starting fr
 zero state (Gotref design review, R14). At fast the bleeder's gate current, vdd on 72 µm²
 of thin oxide, is most of what the start-up costs: up to 230 nA at 1.32 V, 125 °C, 7 % of
 the supply current there. The design note "The start-up did not fire from the zero
-state" gives 18 to 69 nA for the bleeder's channel alone; its gate current is a finding
-of this draft, not yet answered in the design.
+state" gives 18 to 69 nA for the bleeder's channel alone; its gate current is not yet
+answered in the design (design note "The start-up's bleeder leaks through its gate when
+fast and hot").
 
 Shown (run A, startup bench, every corner): 10 µs and 1 ms supply ramps, a power-up after
 20 µs and after 2 ms off, and the zero state with the supply up; every power-up's final
@@ -380,30 +383,32 @@ shown on transistors by the trim bench, which drives the pins through 1 kΩ with
 edges and confirms the selected tap within 1 mV: at slow (ss, 0.9 V, -40 °C) code 4,
 400.78 mV (run C).
 
-**The model.** A real-number SystemVerilog model exists, model/gotref_model.sv, with pins
-trim[4:0], real vdd, real temp_c, real vref and a valid flag. Its agreement with the
-extracted core: see README. By the specification (§5) it gives Vref against temperature,
-supply and trim code for the chip's simulations; this datasheet takes no figure from it.
-Start-up, PSRR against frequency, noise, loading and mismatch are shown here on
-transistors only.
+**The model.** model/gotref_model.sv (module gotref_model: trim[4:0], real vdd, real
+temp_c in, real vref and a valid flag out) gives Vref against temperature, supply and trim
+code for the chip's simulations (Gotref specification, §5), in Icarus Verilog
+(iverilog -g2012). Its parameters come from block simulations at a corner (the model
+bench writes them to a file, read with +gotref_params=FILE; without it the model takes
+the typical corner's); its agreement with the whole circuit on the extracted core at code
+16, -40 to 125 °C in 5 °C steps at the corner's supply (run H, model bench): 0.23 mV at
+tt, 0.23 mV at slow and 0.27 mV at fast, at most. valid falls below the supply where the
+core runs (0.69 V at tt and fast, 0.75 V at slow, from the block simulations) and when no
+single tap is on; vref is then 0. The model covers DC: Vref's value, not its start-up,
+settling, PSRR against frequency, noise, loading or mismatch, which are shown here on
+transistors only; outside -40 to 125 °C and 0.9 to 1.32 V it extrapolates.
 
 **Power-down.** There is none: Gotref is always on. It comes up by itself from any supply
 ramp between 10 µs and 1 ms and from the zero-current state (section 7).
 
 ## 11 What was not run, and open items
 
-- No `signoff run`: the verdict of the present circuit is not known from this draft. Its
-  open rows stand in signoff/pending (the model's agreement; the trim logic's bench,
-  reset test and flow; planted faults).
-- DRC and LVS of the drawn core (signoff/gotref_vcore.toml) and the layout rules of our
-  own (`make rules`) were not run for this draft.
-- The crossings of the specification (§12) were not run on the present circuit.
+- The crossings of the specification (§12): see README and doc/crossings.md for the
+  present circuit's run of `make crossings`.
 - The line and PSRR benches run at code 14, not at each corner's best code.
 - Settling after a code change, the trim pins' input current and capacitance, and the
   output resistance over temperature were not measured.
 - MOS noise was not checked against a known answer; the noise figures are estimates.
-- The bleeder's gate current at fast (section 7) is a finding of this draft; the design
-  notes do not answer it yet.
+- The bleeder's gate current at fast (section 7) is not answered in the design yet
+  (design note "The start-up's bleeder leaks through its gate when fast and hot").
 - The supply current over temperature, the start-up's draw and the output resistance come
   from scratch runs (E, F), not from benches of the project.
 
@@ -420,6 +425,7 @@ All on 2026-12-25 (UTC), from the project's root, on the present circuit.
 | E | scratch: ngspice -b on run C's branch deck of each corner, with 0 V ammeters on the start-up's supply pin and sense node, then inside the start-up on the bleeder's gate, the inverter's PMOS and MR | 12:49-12:53 | supply current over temperature, the start-up's draw |
 | F | scratch: ngspice -b on run A's line deck of each corner at its own supply, with 0 and 1 nA drawn from vref | 12:50 | output resistance |
 | G | scratch: ngspice -b on the circuit part of the tt noise deck with per-device contributions (1 point a decade, 1 Hz to 1 kHz) | 11:55 | the noise's main contributors |
+| H | `make signoff` (`signoff run` on signoff/gotref.toml and signoff/gotref_vcore.toml) | 13:31-13:47 | the verdicts, the model's agreement, the trim logic's figures, the faults; every shared figure equal to runs B and C |
 
 Runs A and D are the two simulation commands of `make plots`, run B is `make tc-plot`'s.
 `make plots` was then run whole (12:51-13:21): its runs gave the same values.csv as runs

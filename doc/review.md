@@ -13,7 +13,7 @@ schematic netlists outside signoff, named in the design notes they support.
 | R2 | masters plain, copies composite | every gate-line master (PTAT pair, vg master M7, vgc master MC) and every copy is the same composite unit (4u/2u under 16u/0.5u ng=4) | line bench: 0.33 %/V tt, 0.28 slow, 1.01 fast | answered |
 | R3 | PTAT pair in one well gives V_T·lnK | MP1, MP2 in one n-well at vdd, R1 under MP2's source | I_P·R1 / V_T = 2.42-2.46 from -40 to 125 °C at tt and ff (scratch dc sweeps), against ln8 = 2.08: bulk-referenced, with body and short-channel terms | answered |
 | R4 | trim reach off-centre | taps 344 + 4·k mV, 400 mV at code 14, where the codes chosen at the process and passive crossings are centred (R13) | trim bench: codes 15 tt (the extracted core reads 397.9 mV at code 14; the schematic 400.1), 4 slow, 26 fast; 11-21 over 30 mismatch samples; 2, 3, 26, 29 at the four crossings of R13; never 0 or 31 | answered |
-| R5 | logic slack has no path to time | not built | none | open (pending: logic rows) |
+| R5 | logic slack has no path to time | flow/gotref_trim_flow.sh runs the decoder through the kit's stock OpenROAD flow with a virtual clock (10 ns) on the pin-to-tap paths, 2 ns input and output delays, 10 fF on each tap, CORNERS = slow fast with their Liberty and a 5 % derate (flow/gotref_trim.sdc); the logic bench checks all 32 codes on the RTL and the gate level around the model, and a reset test counts unknown taps | flow bench: 0 routing violations, worst slack 4.157 ns slow, 4.062 ns fast (hold); logic bench: 0 failing codes of 64, 0 unknown taps of 1024 | answered; the Liberty starts at 1.08 V, so the function at 0.9 V rests on the trim bench's transistors (datasheet §10) |
 | R6 | 100 nA floor with no margin | every branch at one unit or more of the line that feeds it; the curvature line and its two copies removed (R11), so the current they took (0.4 µA) is back in the budget | branch bench min 123.5 nA tt, 110.7 slow, 138.7 fast; power bench 2.20 µW at tt | answered |
 | R7 | trim switch tree leaks into the string | one-hot, one NMOS switch in the path (0.3u/0.5u), decoder active high; a PMOS switch does not turn on at slow (design note) | single-switch operating points of the first cut: R_on 2.45 MΩ at the highest slow tap, 4.9 µs into 2 pF; gate current 103 pA at fast, 0.07 mV; trim bench transient agrees with the taps within 1 mV at every corner | answered |
 | R8 | amplifier input window closed | PTAT loads put dp, dn at 0.077 V at slow, 0.10 V at tt; simple long-L tail copy | icmr bench margin 80.1 mV tt, 78.7 slow, 75.0 fast; 50.6 mV at the worst crossing (ff -40 °C 1.32 V, wcs; `make crossings`) | answered |
@@ -23,7 +23,7 @@ schematic netlists outside signoff, named in the design notes they support.
 | R12 | balance fitted at tt only | isp : isc = 1 : 1.57 units and the fraction of r (0.75) chosen on tt, slow and fast at once (least worst-corner box TC of the tc curves at code 14; scratch dc sweeps), refitted once the pair's junctions were balanced | tc bench, extracted core: 40.2 ppm/°C tt, 39.5 slow, 58.6 fast (≤ 150; stretch 80 met at all three) | answered |
 | R13 | trim range does not cover process plus passives | the spread is the threshold's (longer MN_C narrows it by 15 % and costs TC at the corners); 400 mV moved to code 14, where the crossings' codes are centred | trim bench at 27 °C, 1.0 V: code 2 (ss, bcs; tap 14 at 456.6 mV), 3 (ss, wcs; 447.5), 26 (ff, bcs; 356.5), 29 (ff, wcs; 347.4), against 397.9 mV at tt: rows met; untrimmed 3σ of the mismatch run 29.4 mV; design note "The untrimmed Vref moves too far with process" with three attempts | rows met at their ends; the plan's budget (process and passives ≤ 22 mV) not met: +59/-51 mV |
 | R14 | zero-current state stable once the supply is up | a bleeder MB (0.15u/480u NMOS, gate at vdd) empties the sense node whenever the sense copy is absent; the kick also pulls dp down (MDA, MDB) so that the amplifier takes over, and CS 40 x 40 µm makes the kick outlast o1's charge | startup bench zero state: 87.2 µs tt, 121.4 slow, 27.8 fast; ramps 31.7 / 57.6 / 13.9 µs (10 µs), 0 (1 ms); bleeder 18-69 nA once up (single-device operating points); design note "The start-up did not fire from the zero state" | answered |
-| R15 | the startup bench couldn't fail for a dead start-up | the zero state is a case of the startup bench and a row (startup_zero) | the tt zero-state deck with the bleeder MB removed by hand (scratch) ends at 0.80 mV: the case fails; the planted fault is the next round's | bench answered; fault open (pending: faults) |
+| R15 | the startup bench couldn't fail for a dead start-up | the zero state is a case of the startup bench and a row (startup_zero) | the planted fault startup_pulldown_open (MS's drain left unconnected) is caught by startup_zero: 600 µs, the record's length, at tt and slow; a zero state that never starts now gives that failing figure instead of stopping the bench | answered |
 | R16 | R2 loop misses 55° at a passive crossing | Cd 60 x 60 µm and MH1 0.3u/40u kept; the curvature path no longer loads the loop | loop bench, extracted core: R2 loop 65.4° slow (worst of the corners); 62.4° at ss -40 °C 0.9 V with bcs passives, the worst of the eight crossings (`make crossings`, doc/crossings.md) | answered |
 
 ## Changes against the plan of record
