@@ -107,9 +107,13 @@ Metal5 2.30 µm (≥ 0.24), Metal5 past 10 µm 30.3 µm (≥ 0.6), LU.b 5.2 µm 
 Metal2, Metal3 or TopMetal2. signoff can't hold these as rows (its benches must simulate),
 so they stand on signoff/pending with a 'tool:' reason, and `make rules` holds them in CI.
 The crossings of the specification (§12), one run of `make crossings` on 2026-12-25
-(doc/crossings.md, same views): every row of those benches met at all eight; the least
-margins there are the amplifier loop's 56.0° (ff, -40 °C, 1.32 V, bcs), the R2 loop's 62.4°
-(ss, -40 °C, 0.9 V, bcs) and the input range's 50.6 mV (ff, -40 °C, 1.32 V, wcs).
+(doc/crossings.md, written 14:46, same views): every row of those benches met at all eight;
+the least margins there are the amplifier loop's 58.2° (ff, -40 °C, 1.32 V, wcs), the R2
+loop's 62.4° (ss, -40 °C, 0.9 V, bcs) and the input range's 50.6 mV (ff, -40 °C, 1.32 V,
+wcs). An earlier run of the present circuit (13:11) stopped the loop bench at ss, -40 °C,
+0.9 V, bcs, whose operating point had landed in the core's dead dc state; the bench now
+redoes such a point from a settling transient, and did so there (design note "The loop
+bench's operating point landed in the dead state at one crossing").
 
 Vref(T) at the three corners, trimmed at 27 °C, from the tc bench on the extracted core
 (doc/vref_tt.png, drawn by benches/tc_plot.py from the tc_curve.csv files of

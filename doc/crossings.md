@@ -1,7 +1,7 @@
 # Gotref crossings (Gotref specification, §12)
 
 Generated file: written by benches/crossings_table.py from one run of `make crossings`; do not edit, run it again.
-Run's output last written 2026-12-25 10:33; command:
+Run's output last written 2026-12-25 14:46; command:
 
     signoff sim -j 2 benches/crossings.toml icmr loop branch startup trim --corner ss_m40_0v90_wcs,ss_125_0v90_wcs,ff_125_0v90_bcs,ff_m40_1v32_bcs,ss_m40_0v90_bcs,ss_125_0v90_bcs,ff_125_0v90_wcs,ff_m40_1v32_wcs --samples 0 --out build/crossings
 
@@ -11,119 +11,119 @@ Each block's shortest bench once at the crossings of the specification's ranges 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole circuit on transistors, trim logic included: \|Vref - 400 mV\| / 400 mV at the best code found at 27 C and 1.0 V, confirmed by a transient through the trim pins | at most 0.75 | 0.47 | % | ss_m40_0v90_wcs temp=27 vdd=1.0 | 0.189 | 0.47 | met on the schematic |
-| the same at each corner's own process, supply and temperature, with the best code found there: the whole circuit does its job at every corner | at most 0.75 | 0.3531 | % | ff_m40_1v32_wcs | 0.1005 | 0.3531 | met on the schematic |
-| from the supply crossing 0.9 V to Vref within 1% of its final value, 2 pF load, for each supply ramp | at most 200 | 61.023 | us | ss_m40_0v90_wcs tramp=10u | 0 | 61.023 | met on the schematic |
-| the amplifier's loop, broken without moving its operating point, 2 pF on Vref | at least 55 | 56.01 | deg | ff_m40_1v32_bcs | 56.01 | 81.31 | met on the schematic |
-| the amplifier's operating input common mode lies inside its input range by this much; §3 names 0.9 V, slow, -40 C | at least 0 | 50.634 | mV | ff_m40_1v32_wcs | 50.634 | 108.74 | met on the schematic |
-| the least current of any branch from -40 to 125 C | at least 100 | 110.71 | nA | ss_m40_0v90_wcs | 110.71 | 138.98 | met on the schematic |
-| case 1: the power-up after 20 us off settles within 1 % by 200 us after 0.9 V | at most 200 | 19.522 | us | ss_m40_0v90_wcs tramp=10u | 0 | 19.522 | met on the schematic |
-| case 1: the power-up after 2 ms off settles within 1 % by 200 us after 0.9 V | at most 200 | 24.779 | us | ff_m40_1v32_wcs tramp=10u | 0 | 24.779 | met on the schematic |
-| case 2: the a*I_P copy into the output string, at its own mirror port, -40 to 125 C | at least 100 | 110.84 | nA | ss_m40_0v90_wcs | 110.84 | 139.42 | met on the schematic |
-| case 2: the b*I_C copy into the output string, at its own mirror port, -40 to 125 C | at least 100 | 167.01 | nA | ff_125_0v90_wcs | 167.01 | 330.57 | met on the schematic |
-| case 4: the first power-up's final Vref at the corner's best code (the bench also fails any power-up outside 0.75 %) | at least 397, at most 403 | 398.52 | mV | ff_m40_1v32_wcs tramp=10u | 398.52 | 400.99 | met on the schematic |
-| case 5: phase margin of the R2 V->I loop of ctat, broken at x | at least 55 | 62.43 | deg | ss_m40_0v90_bcs | 62.43 | 81.31 | met on the schematic |
-| case 5: phase margin of the follower loop of ctat (MN_C2's drain c2 to the sink MS), broken at ms | at least 55 | 87.33 | deg | ss_m40_0v90_bcs | 87.33 | 141.23 | met on the schematic |
-| design review R14: from the zero state (supply up; vg, vgc and isense at vdd), Vref within 1 % of its final value, itself within 0.75 % of 400 mV | at most 200 | 123.27 | us | ss_m40_0v90_wcs state=zero | 31.945 | 123.27 | met on the schematic |
+| whole circuit on transistors, trim logic included: \|Vref - 400 mV\| / 400 mV at the best code found at 27 C and 1.0 V, confirmed by a transient through the trim pins | at most 0.75 | 0.4777 | % | ss_m40_0v90_wcs temp=27 vdd=1.0 | 0.0737 | 0.4777 | met on the schematic |
+| the same at each corner's own process, supply and temperature, with the best code found there: the whole circuit does its job at every corner | at most 0.75 | 0.4483 | % | ss_m40_0v90_bcs | 0.0585 | 0.4483 | met on the schematic |
+| from the supply crossing 0.9 V to Vref within 1% of its final value, 2 pF load, for each supply ramp | at most 200 | 57.583 | us | ss_m40_0v90_wcs tramp=10u | 0 | 57.583 | met on the schematic |
+| the amplifier's loop, broken without moving its operating point, 2 pF on Vref | at least 55 | 58.24 | deg | ff_m40_1v32_wcs | 58.24 | 81.29 | met on the schematic |
+| the amplifier's operating input common mode lies inside its input range by this much; §3 names 0.9 V, slow, -40 C | at least 0 | 50.607 | mV | ff_m40_1v32_wcs | 50.607 | 109.65 | met on the schematic |
+| the least current of any branch from -40 to 125 C | at least 100 | 110.59 | nA | ff_m40_1v32_wcs | 110.59 | 138.92 | met on the schematic |
+| case 1: the power-up after 20 us off settles within 1 % by 200 us after 0.9 V | at most 200 | 19.156 | us | ss_m40_0v90_wcs tramp=10u | 0 | 19.156 | met on the schematic |
+| case 1: the power-up after 2 ms off settles within 1 % by 200 us after 0.9 V | at most 200 | 22.63 | us | ss_125_0v90_wcs tramp=10u | 0 | 22.63 | met on the schematic |
+| case 2: the a*I_P copy into the output string, at its own mirror port, -40 to 125 C | at least 100 | 110.83 | nA | ss_m40_0v90_wcs | 110.83 | 139.29 | met on the schematic |
+| case 2: the b*I_C copy into the output string, at its own mirror port, -40 to 125 C | at least 100 | 176.24 | nA | ff_125_0v90_wcs | 176.24 | 347.29 | met on the schematic |
+| case 4: the first power-up's final Vref at the corner's best code (the bench also fails any power-up outside 0.75 %) | at least 397, at most 403 | 398.18 | mV | ss_m40_0v90_bcs tramp=10u | 398.18 | 401.4 | met on the schematic |
+| case 5: phase margin of the R2 V->I loop of ctat, broken at x | at least 55 | 62.35 | deg | ss_m40_0v90_bcs | 62.35 | 81.29 | met on the schematic |
+| case 5: phase margin of the follower loop of ctat (MN_C2's drain c2 to the sink MS), broken at ms | at least 55 | 87.34 | deg | ss_m40_0v90_bcs | 87.34 | 137.45 | met on the schematic |
+| design review R14: from the zero state (supply up; vg, vgc and isense at vdd), Vref within 1 % of its final value, itself within 0.75 % of 400 mV | at most 200 | 121.36 | us | ss_m40_0v90_wcs state=zero | 30.238 | 121.36 | met on the schematic |
 | design review R13: the trim search at 27 C, 1.0 V at ss and ff, each with res and cap bcs and wcs: the best code keeps two codes of guard at each end | at least 2, at most 29 | 2 |  | ss_m40_0v90_wcs passives=bcs temp=27 vdd=1.0 | 2 | 29 | met on the schematic |
 
 ## Signoff's output
 
 ```
-trim ss_m40_0v90_wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
-trim ss_125_0v90_wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
-trim ff_125_0v90_bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
-trim ff_m40_1v32_bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
-trim ss_m40_0v90_bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
-trim ss_125_0v90_bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
-trim ff_125_0v90_wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
-trim ff_m40_1v32_wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
-trim ss_m40_0v90_wcs: tap0_mv=381.18, tap1_mv=385.63, tap2_mv=390.09, tap3_mv=394.55, tap4_mv=399, tap5_mv=403.46, tap6_mv=407.92, tap7_mv=412.38, tap8_mv=416.83, tap9_mv=421.29, tap10_mv=425.75, tap11_mv=430.2, tap12_mv=434.66, tap13_mv=439.12, tap14_mv=443.58, tap15_mv=448.03, tap16_mv=452.49, tap17_mv=456.95, tap18_mv=461.4, tap19_mv=465.86, tap20_mv=470.32, tap21_mv=474.78, tap22_mv=479.23, tap23_mv=483.69, tap24_mv=488.15, tap25_mv=492.61, tap26_mv=497.06, tap27_mv=501.52, tap28_mv=505.98, tap29_mv=510.43 and 6 more
-trim ss_125_0v90_wcs: tap0_mv=377.06, tap1_mv=381.45, tap2_mv=385.85, tap3_mv=390.25, tap4_mv=394.64, tap5_mv=399.04, tap6_mv=403.44, tap7_mv=407.84, tap8_mv=412.24, tap9_mv=416.63, tap10_mv=421.03, tap11_mv=425.43, tap12_mv=429.82, tap13_mv=434.22, tap14_mv=438.62, tap15_mv=443.02, tap16_mv=447.42, tap17_mv=451.81, tap18_mv=456.21, tap19_mv=460.61, tap20_mv=465, tap21_mv=469.4, tap22_mv=473.8, tap23_mv=478.2, tap24_mv=482.6, tap25_mv=486.99, tap26_mv=491.39, tap27_mv=495.79, tap28_mv=500.19, tap29_mv=504.58 and 6 more
-trim ff_125_0v90_bcs: tap0_mv=303.7, tap1_mv=307.25, tap2_mv=310.81, tap3_mv=314.36, tap4_mv=317.91, tap5_mv=321.46, tap6_mv=325.01, tap7_mv=328.57, tap8_mv=332.12, tap9_mv=335.67, tap10_mv=339.22, tap11_mv=342.77, tap12_mv=346.33, tap13_mv=349.88, tap14_mv=353.43, tap15_mv=356.98, tap16_mv=360.53, tap17_mv=364.08, tap18_mv=367.64, tap19_mv=371.19, tap20_mv=374.74, tap21_mv=378.29, tap22_mv=381.85, tap23_mv=385.4, tap24_mv=388.95, tap25_mv=392.5, tap26_mv=396.05, tap27_mv=399.6, tap28_mv=403.16, tap29_mv=406.71 and 6 more
-trim ff_m40_1v32_bcs: tap0_mv=304.21, tap1_mv=307.78, tap2_mv=311.35, tap3_mv=314.92, tap4_mv=318.49, tap5_mv=322.06, tap6_mv=325.63, tap7_mv=329.2, tap8_mv=332.77, tap9_mv=336.34, tap10_mv=339.91, tap11_mv=343.48, tap12_mv=347.05, tap13_mv=350.62, tap14_mv=354.19, tap15_mv=357.75, tap16_mv=361.32, tap17_mv=364.89, tap18_mv=368.46, tap19_mv=372.03, tap20_mv=375.6, tap21_mv=379.17, tap22_mv=382.74, tap23_mv=386.3, tap24_mv=389.87, tap25_mv=393.44, tap26_mv=397.01, tap27_mv=400.58, tap28_mv=404.15, tap29_mv=407.72 and 6 more
-trim ss_m40_0v90_bcs: tap0_mv=387.38, tap1_mv=391.93, tap2_mv=396.47, tap3_mv=401.02, tap4_mv=405.56, tap5_mv=410.11, tap6_mv=414.65, tap7_mv=419.2, tap8_mv=423.74, tap9_mv=428.29, tap10_mv=432.83, tap11_mv=437.38, tap12_mv=441.92, tap13_mv=446.47, tap14_mv=451.01, tap15_mv=455.56, tap16_mv=460.11, tap17_mv=464.65, tap18_mv=469.19, tap19_mv=473.74, tap20_mv=478.29, tap21_mv=482.83, tap22_mv=487.38, tap23_mv=491.92, tap24_mv=496.47, tap25_mv=501.01, tap26_mv=505.56, tap27_mv=510.1, tap28_mv=514.65, tap29_mv=519.19 and 6 more
-trim ss_125_0v90_bcs: tap0_mv=387.23, tap1_mv=391.75, tap2_mv=396.28, tap3_mv=400.81, tap4_mv=405.34, tap5_mv=409.87, tap6_mv=414.4, tap7_mv=418.93, tap8_mv=423.45, tap9_mv=427.98, tap10_mv=432.51, tap11_mv=437.04, tap12_mv=441.57, tap13_mv=446.1, tap14_mv=450.63, tap15_mv=455.16, tap16_mv=459.69, tap17_mv=464.21, tap18_mv=468.74, tap19_mv=473.27, tap20_mv=477.8, tap21_mv=482.33, tap22_mv=486.86, tap23_mv=491.39, tap24_mv=495.92, tap25_mv=500.44, tap26_mv=504.97, tap27_mv=509.5, tap28_mv=514.03, tap29_mv=518.56 and 6 more
-trim ff_125_0v90_wcs: tap0_mv=294.24, tap1_mv=297.68, tap2_mv=301.11, tap3_mv=304.54, tap4_mv=307.97, tap5_mv=311.4, tap6_mv=314.83, tap7_mv=318.26, tap8_mv=321.7, tap9_mv=325.13, tap10_mv=328.56, tap11_mv=331.99, tap12_mv=335.42, tap13_mv=338.85, tap14_mv=342.29, tap15_mv=345.72, tap16_mv=349.15, tap17_mv=352.58, tap18_mv=356.01, tap19_mv=359.44, tap20_mv=362.88, tap21_mv=366.31, tap22_mv=369.74, tap23_mv=373.17, tap24_mv=376.6, tap25_mv=380.03, tap26_mv=383.46, tap27_mv=386.9, tap28_mv=390.33, tap29_mv=393.76 and 6 more
-trim ff_m40_1v32_wcs: tap0_mv=297.67, tap1_mv=301.15, tap2_mv=304.63, tap3_mv=308.11, tap4_mv=311.59, tap5_mv=315.07, tap6_mv=318.55, tap7_mv=322.03, tap8_mv=325.51, tap9_mv=329, tap10_mv=332.48, tap11_mv=335.96, tap12_mv=339.44, tap13_mv=342.92, tap14_mv=346.4, tap15_mv=349.88, tap16_mv=353.36, tap17_mv=356.84, tap18_mv=360.32, tap19_mv=363.8, tap20_mv=367.28, tap21_mv=370.76, tap22_mv=374.24, tap23_mv=377.72, tap24_mv=381.2, tap25_mv=384.68, tap26_mv=388.16, tap27_mv=391.64, tap28_mv=395.12, tap29_mv=398.6 and 6 more
-startup ss_m40_0v90_wcs tramp=10u: settle_first_us=61.023, final_first_mv=398.96, settle_short_off_us=19.522, final_short_off_mv=398.97, settle_long_off_us=23.207, final_long_off_mv=398.96, code=4, settle_us=61.023
-startup ss_m40_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=398.97, settle_short_off_us=0, final_short_off_mv=398.97, settle_long_off_us=0, final_long_off_mv=398.97, code=4, settle_us=0
-startup ss_125_0v90_wcs tramp=10u: settle_first_us=23.43, final_first_mv=399.01, settle_short_off_us=16.992, final_short_off_mv=399.01, settle_long_off_us=23.401, final_long_off_mv=399.01, code=5, settle_us=23.43
-startup ss_125_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=399.01, settle_short_off_us=0, final_short_off_mv=399.01, settle_long_off_us=0, final_long_off_mv=399.01, code=5, settle_us=0
-startup ff_125_0v90_bcs tramp=10u: settle_first_us=14.352, final_first_mv=399.57, settle_short_off_us=12.64, final_short_off_mv=399.57, settle_long_off_us=14.352, final_long_off_mv=399.57, code=27, settle_us=14.352
-startup ff_125_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=399.57, settle_short_off_us=0, final_short_off_mv=399.57, settle_long_off_us=0, final_long_off_mv=399.57, code=27, settle_us=0
-startup ff_m40_1v32_bcs tramp=10u: settle_first_us=19.212, final_first_mv=400.51, settle_short_off_us=11.948, final_short_off_mv=400.51, settle_long_off_us=14.896, final_long_off_mv=400.51, code=27, settle_us=19.212
-startup ff_m40_1v32_bcs tramp=1m: settle_first_us=0, final_first_mv=400.52, settle_short_off_us=0, final_short_off_mv=400.52, settle_long_off_us=0, final_long_off_mv=400.52, code=27, settle_us=0
-startup ss_m40_0v90_bcs tramp=10u: settle_first_us=48.111, final_first_mv=400.98, settle_short_off_us=13.881, final_short_off_mv=400.99, settle_long_off_us=17.232, final_long_off_mv=400.98, code=3, settle_us=48.111
-startup ss_m40_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=400.99, settle_short_off_us=0, final_short_off_mv=400.99, settle_long_off_us=0, final_long_off_mv=400.99, code=3, settle_us=0
-startup ss_125_0v90_bcs tramp=10u: settle_first_us=17.679, final_first_mv=400.78, settle_short_off_us=12.081, final_short_off_mv=400.78, settle_long_off_us=17.673, final_long_off_mv=400.78, code=3, settle_us=17.679
-startup ss_125_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=400.78, settle_short_off_us=0, final_short_off_mv=400.78, settle_long_off_us=0, final_long_off_mv=400.78, code=3, settle_us=0
-startup ff_125_0v90_wcs tramp=10u: settle_first_us=19.713, final_first_mv=400.58, settle_short_off_us=17.415, final_short_off_mv=400.58, settle_long_off_us=19.716, final_long_off_mv=400.58, code=31, settle_us=19.716
-startup ff_125_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=400.58, settle_short_off_us=0, final_short_off_mv=400.58, settle_long_off_us=0, final_long_off_mv=400.58, code=31, settle_us=0
-startup ff_m40_1v32_wcs tramp=10u: settle_first_us=25.836, final_first_mv=398.52, settle_short_off_us=18.249, final_short_off_mv=398.52, settle_long_off_us=24.779, final_long_off_mv=398.52, code=29, settle_us=25.836
-startup ff_m40_1v32_wcs tramp=1m: settle_first_us=0, final_first_mv=398.53, settle_short_off_us=0, final_short_off_mv=398.53, settle_long_off_us=0, final_long_off_mv=398.53, code=29, settle_us=0
-loop ss_m40_0v90_wcs: pm_amp_deg=59.95, ugf_amp_hz=3.762e+05, gain_amp_db=37.32, pm_r2_deg=65.43, ugf_r2_hz=1.724e+05, gain_r2_db=27.89, pm_fvf_deg=89.72, ugf_fvf_hz=3.122e+05, gain_fvf_db=15.49, pm_deg=59.95
-loop ss_125_0v90_wcs: pm_amp_deg=79.26, ugf_amp_hz=2.615e+05, gain_amp_db=32.28, pm_r2_deg=76.84, ugf_r2_hz=92980, gain_r2_db=20.59, pm_fvf_deg=95.04, ugf_fvf_hz=2.546e+05, gain_fvf_db=16.66, pm_deg=76.84
-loop ff_125_0v90_bcs: pm_amp_deg=92.64, ugf_amp_hz=2.196e+05, gain_amp_db=21.55, pm_r2_deg=79.95, ugf_r2_hz=83060, gain_r2_db=22.75, pm_fvf_deg=125.2, ugf_fvf_hz=1.194e+05, gain_fvf_db=6.77, pm_deg=79.95
-loop ff_m40_1v32_bcs: pm_amp_deg=56.01, ugf_amp_hz=4.497e+05, gain_amp_db=36.92, pm_r2_deg=66.66, ugf_r2_hz=1.943e+05, gain_r2_db=24, pm_fvf_deg=87.48, ugf_fvf_hz=4.062e+05, gain_fvf_db=18.45, pm_deg=56.01
-loop ss_m40_0v90_bcs: pm_amp_deg=59.89, ugf_amp_hz=4.244e+05, gain_amp_db=36.98, pm_r2_deg=62.43, ugf_r2_hz=2.291e+05, gain_r2_db=28.16, pm_fvf_deg=87.33, ugf_fvf_hz=3.251e+05, gain_fvf_db=14.04, pm_deg=59.89
-loop ss_125_0v90_bcs: pm_amp_deg=77.49, ugf_amp_hz=2.972e+05, gain_amp_db=32.42, pm_r2_deg=74.37, ugf_r2_hz=1.257e+05, gain_r2_db=20.4, pm_fvf_deg=92.22, ugf_fvf_hz=2.657e+05, gain_fvf_db=15.7, pm_deg=74.37
-loop ff_125_0v90_wcs: pm_amp_deg=102.6, ugf_amp_hz=1.645e+05, gain_amp_db=19.28, pm_r2_deg=81.31, ugf_r2_hz=56310, gain_r2_db=27.22, pm_fvf_deg=141.23, ugf_fvf_hz=54450, gain_fvf_db=3.74, pm_deg=81.31
-loop ff_m40_1v32_wcs: pm_amp_deg=56.01, ugf_amp_hz=3.984e+05, gain_amp_db=37.32, pm_r2_deg=70.01, ugf_r2_hz=1.431e+05, gain_r2_db=23.79, pm_fvf_deg=89.56, ugf_fvf_hz=3.988e+05, gain_fvf_db=19.49, pm_deg=56.01
-icmr ss_m40_0v90_wcs: cm_mv=76.688, upper_mv=229.04, lower_mv=78.704, margin_mv=78.704
-icmr ss_125_0v90_wcs: cm_mv=136.25, upper_mv=285.39, lower_mv=108.74, margin_mv=108.74
-icmr ff_125_0v90_bcs: cm_mv=134.5, upper_mv=374.7, lower_mv=71.052, margin_mv=71.052
-icmr ff_m40_1v32_bcs: cm_mv=78.966, upper_mv=735.63, lower_mv=51.117, margin_mv=51.117
-icmr ss_m40_0v90_bcs: cm_mv=78.879, upper_mv=220.47, lower_mv=79.152, margin_mv=79.152
-icmr ss_125_0v90_bcs: cm_mv=138.36, upper_mv=271.98, lower_mv=106.77, margin_mv=106.77
-icmr ff_125_0v90_wcs: cm_mv=132.6, upper_mv=387.74, lower_mv=71.986, margin_mv=71.986
-icmr ff_m40_1v32_wcs: cm_mv=76.858, upper_mv=744.06, lower_mv=50.634, margin_mv=50.634
-branch ss_m40_0v90_wcs: ptat_na=111.13, tail_half_na=110.88, stage2_na=110.88, mnc_na=110.71, mh1_na=179.06, r2_na=179.6, mnk_na=111.03, mnc2_na=179.47, isp_na=110.84, isc_na=263.79, min_na=110.71
-branch ss_125_0v90_wcs: ptat_na=111.13, tail_half_na=110.88, stage2_na=110.88, mnc_na=110.71, mh1_na=179.06, r2_na=179.6, mnk_na=111.03, mnc2_na=179.47, isp_na=110.84, isc_na=263.79, min_na=110.71
-branch ff_125_0v90_bcs: ptat_na=139.39, tail_half_na=139.19, stage2_na=138.98, mnc_na=139.06, mh1_na=145.06, r2_na=146.51, mnk_na=139.35, mnc2_na=146.63, isp_na=139.16, isc_na=212.7, min_na=138.98
-branch ff_m40_1v32_bcs: ptat_na=139.5, tail_half_na=139.45, stage2_na=138.88, mnc_na=139.36, mh1_na=144.73, r2_na=147.08, mnk_na=139.57, mnc2_na=147.19, isp_na=139.42, isc_na=213.6, min_na=138.88
-branch ss_m40_0v90_bcs: ptat_na=139.55, tail_half_na=139.21, stage2_na=139.22, mnc_na=138.91, mh1_na=224.47, r2_na=225.01, mnk_na=139.41, mnc2_na=224.78, isp_na=139.15, isc_na=330.57, min_na=138.91
-branch ss_125_0v90_bcs: ptat_na=139.55, tail_half_na=139.21, stage2_na=139.22, mnc_na=138.91, mh1_na=224.47, r2_na=225.01, mnk_na=139.41, mnc2_na=224.78, isp_na=139.15, isc_na=330.57, min_na=138.91
-branch ff_125_0v90_wcs: ptat_na=111.11, tail_half_na=110.96, stage2_na=110.79, mnc_na=110.88, mh1_na=113.68, r2_na=115.15, mnk_na=111.08, mnc2_na=115.28, isp_na=110.94, isc_na=167.01, min_na=110.79
-branch ff_m40_1v32_wcs: ptat_na=111.2, tail_half_na=111.16, stage2_na=110.72, mnc_na=111.11, mh1_na=113.43, r2_na=115.75, mnk_na=111.26, mnc2_na=115.88, isp_na=111.15, isc_na=167.95, min_na=110.72
-startup ss_m40_0v90_wcs state=zero: settle_zero_us=123.27, final_zero_mv=398.97, code=4
-startup ss_125_0v90_wcs state=zero: settle_zero_us=112.75, final_zero_mv=399.01, code=5
-startup ff_125_0v90_bcs state=zero: settle_zero_us=31.945, final_zero_mv=399.57, code=27
-startup ff_m40_1v32_bcs state=zero: settle_zero_us=42.372, final_zero_mv=400.52, code=27
-startup ss_m40_0v90_bcs state=zero: settle_zero_us=104.63, final_zero_mv=400.99, code=3
-startup ss_125_0v90_bcs state=zero: settle_zero_us=98.615, final_zero_mv=400.78, code=3
-startup ff_125_0v90_wcs state=zero: settle_zero_us=39.593, final_zero_mv=400.58, code=31
-startup ff_m40_1v32_wcs state=zero: settle_zero_us=52.275, final_zero_mv=398.53, code=29
-trim ss_m40_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
-trim ss_m40_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
-trim ss_125_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
-trim ss_125_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
-trim ff_125_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
-trim ff_125_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
-trim ff_m40_1v32_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
-trim ff_m40_1v32_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
-trim ss_m40_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
-trim ss_m40_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
-trim ss_125_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=391.6, tap1_mv=396.19, tap2_mv=400.77, tap3_mv=405.36, tap4_mv=409.95, tap5_mv=414.54, tap6_mv=419.13, tap7_mv=423.72, tap8_mv=428.31, tap9_mv=432.89, tap10_mv=437.48, tap11_mv=442.07, tap12_mv=446.66, tap13_mv=451.25, tap14_mv=455.84, tap15_mv=460.43, tap16_mv=465.01, tap17_mv=469.6, tap18_mv=474.19, tap19_mv=478.78, tap20_mv=483.37, tap21_mv=487.96, tap22_mv=492.55, tap23_mv=497.14, tap24_mv=501.73, tap25_mv=506.31, tap26_mv=510.9, tap27_mv=515.49, tap28_mv=520.08, tap29_mv=524.67 and 6 more
-trim ss_125_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=383.95, tap1_mv=388.44, tap2_mv=392.92, tap3_mv=397.4, tap4_mv=401.89, tap5_mv=406.38, tap6_mv=410.86, tap7_mv=415.34, tap8_mv=419.83, tap9_mv=424.31, tap10_mv=428.8, tap11_mv=433.28, tap12_mv=437.77, tap13_mv=442.25, tap14_mv=446.74, tap15_mv=451.22, tap16_mv=455.71, tap17_mv=460.19, tap18_mv=464.68, tap19_mv=469.16, tap20_mv=473.65, tap21_mv=478.13, tap22_mv=482.62, tap23_mv=487.1, tap24_mv=491.59, tap25_mv=496.07, tap26_mv=500.56, tap27_mv=505.04, tap28_mv=509.53, tap29_mv=514.01 and 6 more
-trim ff_125_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
-trim ff_125_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
-trim ff_m40_1v32_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=307.18, tap1_mv=310.77, tap2_mv=314.37, tap3_mv=317.97, tap4_mv=321.57, tap5_mv=325.17, tap6_mv=328.77, tap7_mv=332.37, tap8_mv=335.97, tap9_mv=339.57, tap10_mv=343.17, tap11_mv=346.77, tap12_mv=350.37, tap13_mv=353.97, tap14_mv=357.57, tap15_mv=361.17, tap16_mv=364.76, tap17_mv=368.37, tap18_mv=371.96, tap19_mv=375.56, tap20_mv=379.16, tap21_mv=382.76, tap22_mv=386.36, tap23_mv=389.96, tap24_mv=393.56, tap25_mv=397.16, tap26_mv=400.76, tap27_mv=404.36, tap28_mv=407.96, tap29_mv=411.56 and 6 more
-trim ff_m40_1v32_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=299.5, tap1_mv=302.99, tap2_mv=306.49, tap3_mv=309.99, tap4_mv=313.49, tap5_mv=316.99, tap6_mv=320.49, tap7_mv=323.98, tap8_mv=327.48, tap9_mv=330.98, tap10_mv=334.48, tap11_mv=337.98, tap12_mv=341.48, tap13_mv=344.98, tap14_mv=348.47, tap15_mv=351.97, tap16_mv=355.47, tap17_mv=358.97, tap18_mv=362.47, tap19_mv=365.96, tap20_mv=369.46, tap21_mv=372.96, tap22_mv=376.46, tap23_mv=379.96, tap24_mv=383.46, tap25_mv=386.95, tap26_mv=390.45, tap27_mv=393.95, tap28_mv=397.45, tap29_mv=400.95 and 6 more
-row function_tt, met on the schematic: 0.47 % (at most 0.75) at ss_m40_0v90_wcs temp=27 vdd=1.0; 8 values from 0.189 to 0.47
-row function, met on the schematic: 0.3531 % (at most 0.75) at ff_m40_1v32_wcs; 8 values from 0.1005 to 0.3531
-row startup, met on the schematic: 61.023 us (at most 200) at ss_m40_0v90_wcs tramp=10u; 16 values from 0 to 61.023
-row phase_margin, met on the schematic: 56.01 deg (at least 55) at ff_m40_1v32_bcs; 8 values from 56.01 to 81.31
-row amp_input_range, met on the schematic: 50.6338 mV (at least 0) at ff_m40_1v32_wcs; 8 values from 50.634 to 108.74
-row branch_current, met on the schematic: 110.708 nA (at least 100) at ss_m40_0v90_wcs; 8 values from 110.71 to 138.98
-row startup_rearm_short, met on the schematic: 19.522 us (at most 200) at ss_m40_0v90_wcs tramp=10u; 16 values from 0 to 19.522
-row startup_rearm_long, met on the schematic: 24.779 us (at most 200) at ff_m40_1v32_wcs tramp=10u; 16 values from 0 to 24.779
-row copy_isp, met on the schematic: 110.837 nA (at least 100) at ss_m40_0v90_wcs; 8 values from 110.84 to 139.42
-row copy_isc, met on the schematic: 167.012 nA (at least 100) at ff_125_0v90_wcs; 8 values from 167.01 to 330.57
-row startup_final, met on the schematic: 398.521 mV (at least 397, at most 403) at ff_m40_1v32_wcs tramp=10u; 16 values from 398.52 to 400.99
-row loop_r2, met on the schematic: 62.43 deg (at least 55) at ss_m40_0v90_bcs; 8 values from 62.43 to 81.31
-row loop_fvf, met on the schematic: 87.33 deg (at least 55) at ss_m40_0v90_bcs; 8 values from 87.33 to 141.23
-row startup_zero, met on the schematic: 123.27 us (at most 200) at ss_m40_0v90_wcs state=zero; 8 values from 31.945 to 123.27
+trim ss_m40_0v90_wcs temp=27 vdd=1.0: tap0_mv=384.61, tap1_mv=389.1, tap2_mv=393.6, tap3_mv=398.09, tap4_mv=402.58, tap5_mv=407.08, tap6_mv=411.57, tap7_mv=416.06, tap8_mv=420.56, tap9_mv=425.05, tap10_mv=429.55, tap11_mv=434.04, tap12_mv=438.53, tap13_mv=443.03, tap14_mv=447.52, tap15_mv=452.01, tap16_mv=456.51, tap17_mv=461, tap18_mv=465.5, tap19_mv=469.99, tap20_mv=474.48, tap21_mv=478.98, tap22_mv=483.47, tap23_mv=487.96, tap24_mv=492.46, tap25_mv=496.95, tap26_mv=501.44, tap27_mv=505.94, tap28_mv=510.43, tap29_mv=514.93 and 6 more
+trim ss_125_0v90_wcs temp=27 vdd=1.0: tap0_mv=384.61, tap1_mv=389.1, tap2_mv=393.6, tap3_mv=398.09, tap4_mv=402.58, tap5_mv=407.08, tap6_mv=411.57, tap7_mv=416.06, tap8_mv=420.56, tap9_mv=425.05, tap10_mv=429.55, tap11_mv=434.04, tap12_mv=438.53, tap13_mv=443.03, tap14_mv=447.52, tap15_mv=452.01, tap16_mv=456.51, tap17_mv=461, tap18_mv=465.5, tap19_mv=469.99, tap20_mv=474.48, tap21_mv=478.98, tap22_mv=483.47, tap23_mv=487.96, tap24_mv=492.46, tap25_mv=496.95, tap26_mv=501.44, tap27_mv=505.94, tap28_mv=510.43, tap29_mv=514.93 and 6 more
+trim ff_125_0v90_bcs temp=27 vdd=1.0: tap0_mv=306.25, tap1_mv=309.84, tap2_mv=313.43, tap3_mv=317.02, tap4_mv=320.61, tap5_mv=324.2, tap6_mv=327.79, tap7_mv=331.38, tap8_mv=334.97, tap9_mv=338.56, tap10_mv=342.15, tap11_mv=345.74, tap12_mv=349.33, tap13_mv=352.92, tap14_mv=356.51, tap15_mv=360.1, tap16_mv=363.69, tap17_mv=367.28, tap18_mv=370.87, tap19_mv=374.46, tap20_mv=378.05, tap21_mv=381.64, tap22_mv=385.23, tap23_mv=388.81, tap24_mv=392.4, tap25_mv=396, tap26_mv=399.58, tap27_mv=403.17, tap28_mv=406.76, tap29_mv=410.35 and 6 more
+trim ff_m40_1v32_bcs temp=27 vdd=1.0: tap0_mv=306.25, tap1_mv=309.84, tap2_mv=313.43, tap3_mv=317.02, tap4_mv=320.61, tap5_mv=324.2, tap6_mv=327.79, tap7_mv=331.38, tap8_mv=334.97, tap9_mv=338.56, tap10_mv=342.15, tap11_mv=345.74, tap12_mv=349.33, tap13_mv=352.92, tap14_mv=356.51, tap15_mv=360.1, tap16_mv=363.69, tap17_mv=367.28, tap18_mv=370.87, tap19_mv=374.46, tap20_mv=378.05, tap21_mv=381.64, tap22_mv=385.23, tap23_mv=388.81, tap24_mv=392.4, tap25_mv=396, tap26_mv=399.58, tap27_mv=403.17, tap28_mv=406.76, tap29_mv=410.35 and 6 more
+trim ss_m40_0v90_bcs temp=27 vdd=1.0: tap0_mv=392.25, tap1_mv=396.84, tap2_mv=401.44, tap3_mv=406.04, tap4_mv=410.64, tap5_mv=415.23, tap6_mv=419.83, tap7_mv=424.43, tap8_mv=429.03, tap9_mv=433.62, tap10_mv=438.22, tap11_mv=442.82, tap12_mv=447.42, tap13_mv=452.02, tap14_mv=456.61, tap15_mv=461.21, tap16_mv=465.81, tap17_mv=470.41, tap18_mv=475, tap19_mv=479.6, tap20_mv=484.2, tap21_mv=488.8, tap22_mv=493.4, tap23_mv=497.99, tap24_mv=502.59, tap25_mv=507.19, tap26_mv=511.79, tap27_mv=516.38, tap28_mv=520.98, tap29_mv=525.58 and 6 more
+trim ss_125_0v90_bcs temp=27 vdd=1.0: tap0_mv=392.25, tap1_mv=396.84, tap2_mv=401.44, tap3_mv=406.04, tap4_mv=410.64, tap5_mv=415.23, tap6_mv=419.83, tap7_mv=424.43, tap8_mv=429.03, tap9_mv=433.62, tap10_mv=438.22, tap11_mv=442.82, tap12_mv=447.42, tap13_mv=452.02, tap14_mv=456.61, tap15_mv=461.21, tap16_mv=465.81, tap17_mv=470.41, tap18_mv=475, tap19_mv=479.6, tap20_mv=484.2, tap21_mv=488.8, tap22_mv=493.4, tap23_mv=497.99, tap24_mv=502.59, tap25_mv=507.19, tap26_mv=511.79, tap27_mv=516.38, tap28_mv=520.98, tap29_mv=525.58 and 6 more
+trim ff_125_0v90_wcs temp=27 vdd=1.0: tap0_mv=298.55, tap1_mv=302.04, tap2_mv=305.53, tap3_mv=309.02, tap4_mv=312.5, tap5_mv=315.99, tap6_mv=319.48, tap7_mv=322.97, tap8_mv=326.46, tap9_mv=329.94, tap10_mv=333.43, tap11_mv=336.92, tap12_mv=340.41, tap13_mv=343.9, tap14_mv=347.39, tap15_mv=350.88, tap16_mv=354.36, tap17_mv=357.85, tap18_mv=361.34, tap19_mv=364.83, tap20_mv=368.31, tap21_mv=371.8, tap22_mv=375.29, tap23_mv=378.78, tap24_mv=382.27, tap25_mv=385.76, tap26_mv=389.24, tap27_mv=392.73, tap28_mv=396.22, tap29_mv=399.71 and 6 more
+trim ff_m40_1v32_wcs temp=27 vdd=1.0: tap0_mv=298.55, tap1_mv=302.04, tap2_mv=305.53, tap3_mv=309.02, tap4_mv=312.5, tap5_mv=315.99, tap6_mv=319.48, tap7_mv=322.97, tap8_mv=326.46, tap9_mv=329.94, tap10_mv=333.43, tap11_mv=336.92, tap12_mv=340.41, tap13_mv=343.9, tap14_mv=347.39, tap15_mv=350.88, tap16_mv=354.36, tap17_mv=357.85, tap18_mv=361.34, tap19_mv=364.83, tap20_mv=368.31, tap21_mv=371.8, tap22_mv=375.29, tap23_mv=378.78, tap24_mv=382.27, tap25_mv=385.76, tap26_mv=389.24, tap27_mv=392.73, tap28_mv=396.22, tap29_mv=399.71 and 6 more
+trim ss_m40_0v90_wcs: tap0_mv=382.87, tap1_mv=387.35, tap2_mv=391.82, tap3_mv=396.3, tap4_mv=400.78, tap5_mv=405.26, tap6_mv=409.74, tap7_mv=414.22, tap8_mv=418.69, tap9_mv=423.17, tap10_mv=427.65, tap11_mv=432.13, tap12_mv=436.61, tap13_mv=441.09, tap14_mv=445.56, tap15_mv=450.04, tap16_mv=454.52, tap17_mv=459, tap18_mv=463.48, tap19_mv=467.95, tap20_mv=472.43, tap21_mv=476.91, tap22_mv=481.39, tap23_mv=485.87, tap24_mv=490.35, tap25_mv=494.82, tap26_mv=499.3, tap27_mv=503.78, tap28_mv=508.26, tap29_mv=512.74 and 6 more
+trim ss_125_0v90_wcs: tap0_mv=381.94, tap1_mv=386.4, tap2_mv=390.86, tap3_mv=395.31, tap4_mv=399.77, tap5_mv=404.22, tap6_mv=408.68, tap7_mv=413.13, tap8_mv=417.59, tap9_mv=422.04, tap10_mv=426.5, tap11_mv=430.95, tap12_mv=435.41, tap13_mv=439.87, tap14_mv=444.32, tap15_mv=448.78, tap16_mv=453.23, tap17_mv=457.69, tap18_mv=462.14, tap19_mv=466.6, tap20_mv=471.05, tap21_mv=475.51, tap22_mv=479.96, tap23_mv=484.42, tap24_mv=488.88, tap25_mv=493.33, tap26_mv=497.79, tap27_mv=502.24, tap28_mv=506.7, tap29_mv=511.15 and 6 more
+trim ff_125_0v90_bcs: tap0_mv=306.16, tap1_mv=309.74, tap2_mv=313.33, tap3_mv=316.91, tap4_mv=320.49, tap5_mv=324.07, tap6_mv=327.65, tap7_mv=331.23, tap8_mv=334.81, tap9_mv=338.4, tap10_mv=341.98, tap11_mv=345.56, tap12_mv=349.14, tap13_mv=352.72, tap14_mv=356.31, tap15_mv=359.89, tap16_mv=363.47, tap17_mv=367.05, tap18_mv=370.63, tap19_mv=374.21, tap20_mv=377.8, tap21_mv=381.38, tap22_mv=384.96, tap23_mv=388.54, tap24_mv=392.12, tap25_mv=395.7, tap26_mv=399.29, tap27_mv=402.87, tap28_mv=406.45, tap29_mv=410.03 and 6 more
+trim ff_m40_1v32_bcs: tap0_mv=304.25, tap1_mv=307.82, tap2_mv=311.39, tap3_mv=314.97, tap4_mv=318.54, tap5_mv=322.11, tap6_mv=325.68, tap7_mv=329.25, tap8_mv=332.82, tap9_mv=336.39, tap10_mv=339.96, tap11_mv=343.54, tap12_mv=347.11, tap13_mv=350.68, tap14_mv=354.25, tap15_mv=357.82, tap16_mv=361.39, tap17_mv=364.96, tap18_mv=368.53, tap19_mv=372.1, tap20_mv=375.67, tap21_mv=379.24, tap22_mv=382.81, tap23_mv=386.38, tap24_mv=389.95, tap25_mv=393.52, tap26_mv=397.1, tap27_mv=400.67, tap28_mv=404.24, tap29_mv=407.81 and 6 more
+trim ss_m40_0v90_bcs: tap0_mv=389.07, tap1_mv=393.64, tap2_mv=398.21, tap3_mv=402.77, tap4_mv=407.34, tap5_mv=411.91, tap6_mv=416.47, tap7_mv=421.04, tap8_mv=425.61, tap9_mv=430.17, tap10_mv=434.74, tap11_mv=439.31, tap12_mv=443.87, tap13_mv=448.44, tap14_mv=453.01, tap15_mv=457.57, tap16_mv=462.14, tap17_mv=466.71, tap18_mv=471.27, tap19_mv=475.84, tap20_mv=480.41, tap21_mv=484.97, tap22_mv=489.54, tap23_mv=494.11, tap24_mv=498.67, tap25_mv=503.24, tap26_mv=507.81, tap27_mv=512.37, tap28_mv=516.94, tap29_mv=521.5 and 6 more
+trim ss_125_0v90_bcs: tap0_mv=391.25, tap1_mv=395.83, tap2_mv=400.41, tap3_mv=404.98, tap4_mv=409.56, tap5_mv=414.14, tap6_mv=418.71, tap7_mv=423.29, tap8_mv=427.87, tap9_mv=432.45, tap10_mv=437.02, tap11_mv=441.6, tap12_mv=446.18, tap13_mv=450.75, tap14_mv=455.33, tap15_mv=459.91, tap16_mv=464.49, tap17_mv=469.06, tap18_mv=473.64, tap19_mv=478.22, tap20_mv=482.79, tap21_mv=487.37, tap22_mv=491.95, tap23_mv=496.53, tap24_mv=501.1, tap25_mv=505.68, tap26_mv=510.26, tap27_mv=514.83, tap28_mv=519.41, tap29_mv=523.99 and 6 more
+trim ff_125_0v90_wcs: tap0_mv=297.39, tap1_mv=300.86, tap2_mv=304.32, tap3_mv=307.79, tap4_mv=311.26, tap5_mv=314.73, tap6_mv=318.2, tap7_mv=321.67, tap8_mv=325.14, tap9_mv=328.61, tap10_mv=332.07, tap11_mv=335.54, tap12_mv=339.01, tap13_mv=342.48, tap14_mv=345.95, tap15_mv=349.42, tap16_mv=352.89, tap17_mv=356.36, tap18_mv=359.83, tap19_mv=363.3, tap20_mv=366.76, tap21_mv=370.23, tap22_mv=373.7, tap23_mv=377.17, tap24_mv=380.64, tap25_mv=384.11, tap26_mv=387.58, tap27_mv=391.05, tap28_mv=394.52, tap29_mv=397.99 and 6 more
+trim ff_m40_1v32_wcs: tap0_mv=297.67, tap1_mv=301.15, tap2_mv=304.63, tap3_mv=308.12, tap4_mv=311.6, tap5_mv=315.08, tap6_mv=318.56, tap7_mv=322.04, tap8_mv=325.53, tap9_mv=329.01, tap10_mv=332.49, tap11_mv=335.97, tap12_mv=339.45, tap13_mv=342.93, tap14_mv=346.42, tap15_mv=349.9, tap16_mv=353.38, tap17_mv=356.86, tap18_mv=360.34, tap19_mv=363.82, tap20_mv=367.3, tap21_mv=370.78, tap22_mv=374.26, tap23_mv=377.75, tap24_mv=381.23, tap25_mv=384.71, tap26_mv=388.19, tap27_mv=391.67, tap28_mv=395.15, tap29_mv=398.63 and 6 more
+startup ss_m40_0v90_wcs tramp=10u: settle_first_us=57.583, final_first_mv=400.75, settle_short_off_us=19.156, final_short_off_mv=400.75, settle_long_off_us=21.496, final_long_off_mv=400.75, code=4, settle_us=57.583
+startup ss_m40_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=400.75, settle_short_off_us=0, final_short_off_mv=400.75, settle_long_off_us=0, final_long_off_mv=400.75, code=4, settle_us=0
+startup ss_125_0v90_wcs tramp=10u: settle_first_us=22.645, final_first_mv=399.73, settle_short_off_us=16.37, final_short_off_mv=399.73, settle_long_off_us=22.63, final_long_off_mv=399.73, code=4, settle_us=22.645
+startup ss_125_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=399.73, settle_short_off_us=0, final_short_off_mv=399.73, settle_long_off_us=0, final_long_off_mv=399.73, code=4, settle_us=0
+startup ff_125_0v90_bcs tramp=10u: settle_first_us=13.826, final_first_mv=399.24, settle_short_off_us=12.107, final_short_off_mv=399.24, settle_long_off_us=13.823, final_long_off_mv=399.24, code=26, settle_us=13.826
+startup ff_125_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=399.24, settle_short_off_us=0, final_short_off_mv=399.24, settle_long_off_us=0, final_long_off_mv=399.24, code=26, settle_us=0
+startup ff_m40_1v32_bcs tramp=10u: settle_first_us=17.744, final_first_mv=400.6, settle_short_off_us=13.299, final_short_off_mv=400.6, settle_long_off_us=14.694, final_long_off_mv=400.6, code=27, settle_us=17.744
+startup ff_m40_1v32_bcs tramp=1m: settle_first_us=0, final_first_mv=400.6, settle_short_off_us=0, final_short_off_mv=400.6, settle_long_off_us=0, final_long_off_mv=400.6, code=27, settle_us=0
+startup ss_m40_0v90_bcs tramp=10u: settle_first_us=45.061, final_first_mv=398.18, settle_short_off_us=13.5, final_short_off_mv=398.18, settle_long_off_us=15.983, final_long_off_mv=398.18, code=2, settle_us=45.061
+startup ss_m40_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=398.18, settle_short_off_us=0, final_short_off_mv=398.18, settle_long_off_us=0, final_long_off_mv=398.18, code=2, settle_us=0
+startup ss_125_0v90_bcs tramp=10u: settle_first_us=16.967, final_first_mv=400.37, settle_short_off_us=11.617, final_short_off_mv=400.37, settle_long_off_us=16.966, final_long_off_mv=400.37, code=2, settle_us=16.967
+startup ss_125_0v90_bcs tramp=1m: settle_first_us=0, final_first_mv=400.37, settle_short_off_us=0, final_short_off_mv=400.37, settle_long_off_us=0, final_long_off_mv=400.37, code=2, settle_us=0
+startup ff_125_0v90_wcs tramp=10u: settle_first_us=18.989, final_first_mv=401.4, settle_short_off_us=16.71, final_short_off_mv=401.4, settle_long_off_us=18.988, final_long_off_mv=401.4, code=30, settle_us=18.989
+startup ff_125_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=401.4, settle_short_off_us=0, final_short_off_mv=401.4, settle_long_off_us=0, final_long_off_mv=401.4, code=30, settle_us=0
+startup ff_m40_1v32_wcs tramp=10u: settle_first_us=25.312, final_first_mv=398.56, settle_short_off_us=17.588, final_short_off_mv=398.56, settle_long_off_us=22.02, final_long_off_mv=398.56, code=29, settle_us=25.312
+startup ff_m40_1v32_wcs tramp=1m: settle_first_us=0, final_first_mv=398.56, settle_short_off_us=0, final_short_off_mv=398.56, settle_long_off_us=0, final_long_off_mv=398.56, code=29, settle_us=0
+loop ss_m40_0v90_wcs: pm_amp_deg=62.52, ugf_amp_hz=4.299e+05, gain_amp_db=37.32, pm_r2_deg=65.36, ugf_r2_hz=1.724e+05, gain_r2_db=27.89, pm_fvf_deg=89.74, ugf_fvf_hz=3.121e+05, gain_fvf_db=15.49, pm_deg=62.52
+loop ss_125_0v90_wcs: pm_amp_deg=78.14, ugf_amp_hz=3.162e+05, gain_amp_db=32.62, pm_r2_deg=76.42, ugf_r2_hz=94950, gain_r2_db=20.6, pm_fvf_deg=94.9, ugf_fvf_hz=2.567e+05, gain_fvf_db=16.75, pm_deg=76.42
+loop ff_125_0v90_bcs: pm_amp_deg=93.78, ugf_amp_hz=2.585e+05, gain_amp_db=22.02, pm_r2_deg=79.75, ugf_r2_hz=85670, gain_r2_db=21.97, pm_fvf_deg=122.01, ugf_fvf_hz=1.333e+05, gain_fvf_db=7.59, pm_deg=79.75
+loop ff_m40_1v32_bcs: pm_amp_deg=59.03, ugf_amp_hz=5.092e+05, gain_amp_db=36.91, pm_r2_deg=66.61, ugf_r2_hz=1.941e+05, gain_r2_db=24, pm_fvf_deg=87.51, ugf_fvf_hz=4.059e+05, gain_fvf_db=18.45, pm_deg=59.03
+loop ss_m40_0v90_bcs: pm_amp_deg=63.32, ugf_amp_hz=4.818e+05, gain_amp_db=36.98, pm_r2_deg=62.35, ugf_r2_hz=2.291e+05, gain_r2_db=28.16, pm_fvf_deg=87.34, ugf_fvf_hz=3.249e+05, gain_fvf_db=14.04, pm_deg=62.35
+loop ss_125_0v90_bcs: pm_amp_deg=78.65, ugf_amp_hz=3.497e+05, gain_amp_db=32.68, pm_r2_deg=74.01, ugf_r2_hz=1.277e+05, gain_r2_db=20.37, pm_fvf_deg=92.01, ugf_fvf_hz=2.676e+05, gain_fvf_db=15.77, pm_deg=74.01
+loop ff_125_0v90_wcs: pm_amp_deg=101.44, ugf_amp_hz=2.037e+05, gain_amp_db=19.84, pm_r2_deg=81.29, ugf_r2_hz=58340, gain_r2_db=25.7, pm_fvf_deg=137.45, ugf_fvf_hz=65960, gain_fvf_db=4.64, pm_deg=81.29
+loop ff_m40_1v32_wcs: pm_amp_deg=58.24, ugf_amp_hz=4.536e+05, gain_amp_db=37.31, pm_r2_deg=69.97, ugf_r2_hz=1.43e+05, gain_r2_db=23.79, pm_fvf_deg=89.59, ugf_fvf_hz=3.985e+05, gain_fvf_db=19.48, pm_deg=58.24
+icmr ss_m40_0v90_wcs: cm_mv=76.687, upper_mv=229.04, lower_mv=78.703, margin_mv=78.703
+icmr ss_125_0v90_wcs: cm_mv=137.62, upper_mv=282.65, lower_mv=109.65, margin_mv=109.65
+icmr ff_125_0v90_bcs: cm_mv=135.57, upper_mv=372.52, lower_mv=71.788, margin_mv=71.788
+icmr ff_m40_1v32_bcs: cm_mv=78.935, upper_mv=735.69, lower_mv=51.094, margin_mv=51.094
+icmr ss_m40_0v90_bcs: cm_mv=78.878, upper_mv=220.47, lower_mv=79.151, margin_mv=79.151
+icmr ss_125_0v90_bcs: cm_mv=139.57, upper_mv=269.6, lower_mv=107.53, margin_mv=107.53
+icmr ff_125_0v90_wcs: cm_mv=133.75, upper_mv=385.33, lower_mv=72.861, margin_mv=72.861
+icmr ff_m40_1v32_wcs: cm_mv=76.822, upper_mv=744.13, lower_mv=50.607, margin_mv=50.607
+branch ss_m40_0v90_wcs: ptat_na=111.12, tail_half_na=110.88, stage2_na=110.87, mnc_na=110.7, mh1_na=180.3, r2_na=180.83, mnk_na=111.02, mnc2_na=180.7, isp_na=110.83, isc_na=277.45, min_na=110.7
+branch ss_125_0v90_wcs: ptat_na=111.12, tail_half_na=110.88, stage2_na=110.87, mnc_na=110.7, mh1_na=180.3, r2_na=180.83, mnk_na=111.02, mnc2_na=180.7, isp_na=110.83, isc_na=277.45, min_na=110.7
+branch ff_125_0v90_bcs: ptat_na=139.38, tail_half_na=139.13, stage2_na=138.92, mnc_na=138.99, mh1_na=146.39, r2_na=147.84, mnk_na=139.29, mnc2_na=147.95, isp_na=139.1, isc_na=224, min_na=138.92
+branch ff_m40_1v32_bcs: ptat_na=139.49, tail_half_na=139.31, stage2_na=138.75, mnc_na=139.22, mh1_na=145.94, r2_na=148.29, mnk_na=139.43, mnc2_na=148.4, isp_na=139.29, isc_na=224.77, min_na=138.75
+branch ss_m40_0v90_bcs: ptat_na=139.54, tail_half_na=139.21, stage2_na=139.22, mnc_na=138.9, mh1_na=225.75, r2_na=226.28, mnk_na=139.4, mnc2_na=226.05, isp_na=139.14, isc_na=347.29, min_na=138.9
+branch ss_125_0v90_bcs: ptat_na=139.54, tail_half_na=139.21, stage2_na=139.22, mnc_na=138.9, mh1_na=225.75, r2_na=226.28, mnk_na=139.4, mnc2_na=226.05, isp_na=139.14, isc_na=347.29, min_na=138.9
+branch ff_125_0v90_wcs: ptat_na=111.1, tail_half_na=110.9, stage2_na=110.73, mnc_na=110.82, mh1_na=114.97, r2_na=116.43, mnk_na=111.02, mnc2_na=116.56, isp_na=110.88, isc_na=176.24, min_na=110.73
+branch ff_m40_1v32_wcs: ptat_na=111.19, tail_half_na=111.03, stage2_na=110.59, mnc_na=110.97, mh1_na=114.59, r2_na=116.91, mnk_na=111.12, mnc2_na=117.04, isp_na=111.01, isc_na=177.04, min_na=110.59
+startup ss_m40_0v90_wcs state=zero: settle_zero_us=121.36, final_zero_mv=400.75, code=4
+startup ss_125_0v90_wcs state=zero: settle_zero_us=104.53, final_zero_mv=399.73, code=4
+startup ff_125_0v90_bcs state=zero: settle_zero_us=30.238, final_zero_mv=399.24, code=26
+startup ff_m40_1v32_bcs state=zero: settle_zero_us=41.995, final_zero_mv=400.6, code=27
+startup ss_m40_0v90_bcs state=zero: settle_zero_us=102.45, final_zero_mv=398.18, code=2
+startup ss_125_0v90_bcs state=zero: settle_zero_us=92.915, final_zero_mv=400.37, code=2
+startup ff_125_0v90_wcs state=zero: settle_zero_us=37.636, final_zero_mv=401.4, code=30
+startup ff_m40_1v32_wcs state=zero: settle_zero_us=51.841, final_zero_mv=398.56, code=29
+trim ss_m40_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=392.25, tap1_mv=396.84, tap2_mv=401.44, tap3_mv=406.04, tap4_mv=410.64, tap5_mv=415.23, tap6_mv=419.83, tap7_mv=424.43, tap8_mv=429.03, tap9_mv=433.62, tap10_mv=438.22, tap11_mv=442.82, tap12_mv=447.42, tap13_mv=452.02, tap14_mv=456.61, tap15_mv=461.21, tap16_mv=465.81, tap17_mv=470.41, tap18_mv=475, tap19_mv=479.6, tap20_mv=484.2, tap21_mv=488.8, tap22_mv=493.4, tap23_mv=497.99, tap24_mv=502.59, tap25_mv=507.19, tap26_mv=511.79, tap27_mv=516.38, tap28_mv=520.98, tap29_mv=525.58 and 6 more
+trim ss_m40_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=384.61, tap1_mv=389.1, tap2_mv=393.6, tap3_mv=398.09, tap4_mv=402.58, tap5_mv=407.08, tap6_mv=411.57, tap7_mv=416.06, tap8_mv=420.56, tap9_mv=425.05, tap10_mv=429.55, tap11_mv=434.04, tap12_mv=438.53, tap13_mv=443.03, tap14_mv=447.52, tap15_mv=452.01, tap16_mv=456.51, tap17_mv=461, tap18_mv=465.5, tap19_mv=469.99, tap20_mv=474.48, tap21_mv=478.98, tap22_mv=483.47, tap23_mv=487.96, tap24_mv=492.46, tap25_mv=496.95, tap26_mv=501.44, tap27_mv=505.94, tap28_mv=510.43, tap29_mv=514.93 and 6 more
+trim ss_125_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=392.25, tap1_mv=396.84, tap2_mv=401.44, tap3_mv=406.04, tap4_mv=410.64, tap5_mv=415.23, tap6_mv=419.83, tap7_mv=424.43, tap8_mv=429.03, tap9_mv=433.62, tap10_mv=438.22, tap11_mv=442.82, tap12_mv=447.42, tap13_mv=452.02, tap14_mv=456.61, tap15_mv=461.21, tap16_mv=465.81, tap17_mv=470.41, tap18_mv=475, tap19_mv=479.6, tap20_mv=484.2, tap21_mv=488.8, tap22_mv=493.4, tap23_mv=497.99, tap24_mv=502.59, tap25_mv=507.19, tap26_mv=511.79, tap27_mv=516.38, tap28_mv=520.98, tap29_mv=525.58 and 6 more
+trim ss_125_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=384.61, tap1_mv=389.1, tap2_mv=393.6, tap3_mv=398.09, tap4_mv=402.58, tap5_mv=407.08, tap6_mv=411.57, tap7_mv=416.06, tap8_mv=420.56, tap9_mv=425.05, tap10_mv=429.55, tap11_mv=434.04, tap12_mv=438.53, tap13_mv=443.03, tap14_mv=447.52, tap15_mv=452.01, tap16_mv=456.51, tap17_mv=461, tap18_mv=465.5, tap19_mv=469.99, tap20_mv=474.48, tap21_mv=478.98, tap22_mv=483.47, tap23_mv=487.96, tap24_mv=492.46, tap25_mv=496.95, tap26_mv=501.44, tap27_mv=505.94, tap28_mv=510.43, tap29_mv=514.93 and 6 more
+trim ff_125_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=306.25, tap1_mv=309.84, tap2_mv=313.43, tap3_mv=317.02, tap4_mv=320.61, tap5_mv=324.2, tap6_mv=327.79, tap7_mv=331.38, tap8_mv=334.97, tap9_mv=338.56, tap10_mv=342.15, tap11_mv=345.74, tap12_mv=349.33, tap13_mv=352.92, tap14_mv=356.51, tap15_mv=360.1, tap16_mv=363.69, tap17_mv=367.28, tap18_mv=370.87, tap19_mv=374.46, tap20_mv=378.05, tap21_mv=381.64, tap22_mv=385.23, tap23_mv=388.81, tap24_mv=392.4, tap25_mv=396, tap26_mv=399.58, tap27_mv=403.17, tap28_mv=406.76, tap29_mv=410.35 and 6 more
+trim ff_125_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=298.55, tap1_mv=302.04, tap2_mv=305.53, tap3_mv=309.02, tap4_mv=312.5, tap5_mv=315.99, tap6_mv=319.48, tap7_mv=322.97, tap8_mv=326.46, tap9_mv=329.94, tap10_mv=333.43, tap11_mv=336.92, tap12_mv=340.41, tap13_mv=343.9, tap14_mv=347.39, tap15_mv=350.88, tap16_mv=354.36, tap17_mv=357.85, tap18_mv=361.34, tap19_mv=364.83, tap20_mv=368.31, tap21_mv=371.8, tap22_mv=375.29, tap23_mv=378.78, tap24_mv=382.27, tap25_mv=385.76, tap26_mv=389.24, tap27_mv=392.73, tap28_mv=396.22, tap29_mv=399.71 and 6 more
+trim ff_m40_1v32_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=306.25, tap1_mv=309.84, tap2_mv=313.43, tap3_mv=317.02, tap4_mv=320.61, tap5_mv=324.2, tap6_mv=327.79, tap7_mv=331.38, tap8_mv=334.97, tap9_mv=338.56, tap10_mv=342.15, tap11_mv=345.74, tap12_mv=349.33, tap13_mv=352.92, tap14_mv=356.51, tap15_mv=360.1, tap16_mv=363.69, tap17_mv=367.28, tap18_mv=370.87, tap19_mv=374.46, tap20_mv=378.05, tap21_mv=381.64, tap22_mv=385.23, tap23_mv=388.81, tap24_mv=392.4, tap25_mv=396, tap26_mv=399.58, tap27_mv=403.17, tap28_mv=406.76, tap29_mv=410.35 and 6 more
+trim ff_m40_1v32_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=298.55, tap1_mv=302.04, tap2_mv=305.53, tap3_mv=309.02, tap4_mv=312.5, tap5_mv=315.99, tap6_mv=319.48, tap7_mv=322.97, tap8_mv=326.46, tap9_mv=329.94, tap10_mv=333.43, tap11_mv=336.92, tap12_mv=340.41, tap13_mv=343.9, tap14_mv=347.39, tap15_mv=350.88, tap16_mv=354.36, tap17_mv=357.85, tap18_mv=361.34, tap19_mv=364.83, tap20_mv=368.31, tap21_mv=371.8, tap22_mv=375.29, tap23_mv=378.78, tap24_mv=382.27, tap25_mv=385.76, tap26_mv=389.24, tap27_mv=392.73, tap28_mv=396.22, tap29_mv=399.71 and 6 more
+trim ss_m40_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=392.25, tap1_mv=396.84, tap2_mv=401.44, tap3_mv=406.04, tap4_mv=410.64, tap5_mv=415.23, tap6_mv=419.83, tap7_mv=424.43, tap8_mv=429.03, tap9_mv=433.62, tap10_mv=438.22, tap11_mv=442.82, tap12_mv=447.42, tap13_mv=452.02, tap14_mv=456.61, tap15_mv=461.21, tap16_mv=465.81, tap17_mv=470.41, tap18_mv=475, tap19_mv=479.6, tap20_mv=484.2, tap21_mv=488.8, tap22_mv=493.4, tap23_mv=497.99, tap24_mv=502.59, tap25_mv=507.19, tap26_mv=511.79, tap27_mv=516.38, tap28_mv=520.98, tap29_mv=525.58 and 6 more
+trim ss_m40_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=384.61, tap1_mv=389.1, tap2_mv=393.6, tap3_mv=398.09, tap4_mv=402.58, tap5_mv=407.08, tap6_mv=411.57, tap7_mv=416.06, tap8_mv=420.56, tap9_mv=425.05, tap10_mv=429.55, tap11_mv=434.04, tap12_mv=438.53, tap13_mv=443.03, tap14_mv=447.52, tap15_mv=452.01, tap16_mv=456.51, tap17_mv=461, tap18_mv=465.5, tap19_mv=469.99, tap20_mv=474.48, tap21_mv=478.98, tap22_mv=483.47, tap23_mv=487.96, tap24_mv=492.46, tap25_mv=496.95, tap26_mv=501.44, tap27_mv=505.94, tap28_mv=510.43, tap29_mv=514.93 and 6 more
+trim ss_125_0v90_bcs passives=bcs temp=27 vdd=1.0: tap0_mv=392.25, tap1_mv=396.84, tap2_mv=401.44, tap3_mv=406.04, tap4_mv=410.64, tap5_mv=415.23, tap6_mv=419.83, tap7_mv=424.43, tap8_mv=429.03, tap9_mv=433.62, tap10_mv=438.22, tap11_mv=442.82, tap12_mv=447.42, tap13_mv=452.02, tap14_mv=456.61, tap15_mv=461.21, tap16_mv=465.81, tap17_mv=470.41, tap18_mv=475, tap19_mv=479.6, tap20_mv=484.2, tap21_mv=488.8, tap22_mv=493.4, tap23_mv=497.99, tap24_mv=502.59, tap25_mv=507.19, tap26_mv=511.79, tap27_mv=516.38, tap28_mv=520.98, tap29_mv=525.58 and 6 more
+trim ss_125_0v90_bcs passives=wcs temp=27 vdd=1.0: tap0_mv=384.61, tap1_mv=389.1, tap2_mv=393.6, tap3_mv=398.09, tap4_mv=402.58, tap5_mv=407.08, tap6_mv=411.57, tap7_mv=416.06, tap8_mv=420.56, tap9_mv=425.05, tap10_mv=429.55, tap11_mv=434.04, tap12_mv=438.53, tap13_mv=443.03, tap14_mv=447.52, tap15_mv=452.01, tap16_mv=456.51, tap17_mv=461, tap18_mv=465.5, tap19_mv=469.99, tap20_mv=474.48, tap21_mv=478.98, tap22_mv=483.47, tap23_mv=487.96, tap24_mv=492.46, tap25_mv=496.95, tap26_mv=501.44, tap27_mv=505.94, tap28_mv=510.43, tap29_mv=514.93 and 6 more
+trim ff_125_0v90_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=306.25, tap1_mv=309.84, tap2_mv=313.43, tap3_mv=317.02, tap4_mv=320.61, tap5_mv=324.2, tap6_mv=327.79, tap7_mv=331.38, tap8_mv=334.97, tap9_mv=338.56, tap10_mv=342.15, tap11_mv=345.74, tap12_mv=349.33, tap13_mv=352.92, tap14_mv=356.51, tap15_mv=360.1, tap16_mv=363.69, tap17_mv=367.28, tap18_mv=370.87, tap19_mv=374.46, tap20_mv=378.05, tap21_mv=381.64, tap22_mv=385.23, tap23_mv=388.81, tap24_mv=392.4, tap25_mv=396, tap26_mv=399.58, tap27_mv=403.17, tap28_mv=406.76, tap29_mv=410.35 and 6 more
+trim ff_125_0v90_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=298.55, tap1_mv=302.04, tap2_mv=305.53, tap3_mv=309.02, tap4_mv=312.5, tap5_mv=315.99, tap6_mv=319.48, tap7_mv=322.97, tap8_mv=326.46, tap9_mv=329.94, tap10_mv=333.43, tap11_mv=336.92, tap12_mv=340.41, tap13_mv=343.9, tap14_mv=347.39, tap15_mv=350.88, tap16_mv=354.36, tap17_mv=357.85, tap18_mv=361.34, tap19_mv=364.83, tap20_mv=368.31, tap21_mv=371.8, tap22_mv=375.29, tap23_mv=378.78, tap24_mv=382.27, tap25_mv=385.76, tap26_mv=389.24, tap27_mv=392.73, tap28_mv=396.22, tap29_mv=399.71 and 6 more
+trim ff_m40_1v32_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=306.25, tap1_mv=309.84, tap2_mv=313.43, tap3_mv=317.02, tap4_mv=320.61, tap5_mv=324.2, tap6_mv=327.79, tap7_mv=331.38, tap8_mv=334.97, tap9_mv=338.56, tap10_mv=342.15, tap11_mv=345.74, tap12_mv=349.33, tap13_mv=352.92, tap14_mv=356.51, tap15_mv=360.1, tap16_mv=363.69, tap17_mv=367.28, tap18_mv=370.87, tap19_mv=374.46, tap20_mv=378.05, tap21_mv=381.64, tap22_mv=385.23, tap23_mv=388.81, tap24_mv=392.4, tap25_mv=396, tap26_mv=399.58, tap27_mv=403.17, tap28_mv=406.76, tap29_mv=410.35 and 6 more
+trim ff_m40_1v32_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=298.55, tap1_mv=302.04, tap2_mv=305.53, tap3_mv=309.02, tap4_mv=312.5, tap5_mv=315.99, tap6_mv=319.48, tap7_mv=322.97, tap8_mv=326.46, tap9_mv=329.94, tap10_mv=333.43, tap11_mv=336.92, tap12_mv=340.41, tap13_mv=343.9, tap14_mv=347.39, tap15_mv=350.88, tap16_mv=354.36, tap17_mv=357.85, tap18_mv=361.34, tap19_mv=364.83, tap20_mv=368.31, tap21_mv=371.8, tap22_mv=375.29, tap23_mv=378.78, tap24_mv=382.27, tap25_mv=385.76, tap26_mv=389.24, tap27_mv=392.73, tap28_mv=396.22, tap29_mv=399.71 and 6 more
+row function_tt, met on the schematic: 0.4777 % (at most 0.75) at ss_m40_0v90_wcs temp=27 vdd=1.0; 8 values from 0.0737 to 0.4777
+row function, met on the schematic: 0.4483 % (at most 0.75) at ss_m40_0v90_bcs; 8 values from 0.0585 to 0.4483
+row startup, met on the schematic: 57.583 us (at most 200) at ss_m40_0v90_wcs tramp=10u; 16 values from 0 to 57.583
+row phase_margin, met on the schematic: 58.24 deg (at least 55) at ff_m40_1v32_wcs; 8 values from 58.24 to 81.29
+row amp_input_range, met on the schematic: 50.6067 mV (at least 0) at ff_m40_1v32_wcs; 8 values from 50.607 to 109.65
+row branch_current, met on the schematic: 110.586 nA (at least 100) at ff_m40_1v32_wcs; 8 values from 110.59 to 138.92
+row startup_rearm_short, met on the schematic: 19.156 us (at most 200) at ss_m40_0v90_wcs tramp=10u; 16 values from 0 to 19.156
+row startup_rearm_long, met on the schematic: 22.63 us (at most 200) at ss_125_0v90_wcs tramp=10u; 16 values from 0 to 22.63
+row copy_isp, met on the schematic: 110.828 nA (at least 100) at ss_m40_0v90_wcs; 8 values from 110.83 to 139.29
+row copy_isc, met on the schematic: 176.24 nA (at least 100) at ff_125_0v90_wcs; 8 values from 176.24 to 347.29
+row startup_final, met on the schematic: 398.18 mV (at least 397, at most 403) at ss_m40_0v90_bcs tramp=10u; 16 values from 398.18 to 401.4
+row loop_r2, met on the schematic: 62.35 deg (at least 55) at ss_m40_0v90_bcs; 8 values from 62.35 to 81.29
+row loop_fvf, met on the schematic: 87.34 deg (at least 55) at ss_m40_0v90_bcs; 8 values from 87.34 to 137.45
+row startup_zero, met on the schematic: 121.359 us (at most 200) at ss_m40_0v90_wcs state=zero; 8 values from 30.238 to 121.36
 row trim_code_crossings, met on the schematic: 2 (at least 2, at most 29) at ss_m40_0v90_wcs passives=bcs temp=27 vdd=1.0; 16 values from 2 to 29
 Not a sign-off. Schematic of gotref_rdac, gotref_startup, sg13g2_inv_1, sg13g2_nand3_1, sg13g2_nor3_1 and 10 more; runs in build/crossings/spec
 ```
@@ -132,83 +132,83 @@ Not a sign-off. Schematic of gotref_rdac, gotref_startup, sg13g2_inv_1, sg13g2_n
 
 | bench | crossing | figures |
 |---|---|---|
-| branch | ff_125_0v90_bcs | ptat_na = 139.388, tail_half_na = 139.194, stage2_na = 138.983, mnc_na = 139.055, mh1_na = 145.06, r2_na = 146.514, mnk_na = 139.353, mnc2_na = 146.629, isp_na = 139.163, isc_na = 212.701, min_na = 138.983 |
-| branch | ff_125_0v90_wcs | ptat_na = 111.106, tail_half_na = 110.964, stage2_na = 110.79, mnc_na = 110.883, mh1_na = 113.684, r2_na = 115.146, mnk_na = 111.084, mnc2_na = 115.283, isp_na = 110.941, isc_na = 167.012, min_na = 110.79 |
-| branch | ff_m40_1v32_bcs | ptat_na = 139.504, tail_half_na = 139.447, stage2_na = 138.884, mnc_na = 139.356, mh1_na = 144.728, r2_na = 147.08, mnk_na = 139.57, mnc2_na = 147.188, isp_na = 139.424, isc_na = 213.596, min_na = 138.884 |
-| branch | ff_m40_1v32_wcs | ptat_na = 111.201, tail_half_na = 111.163, stage2_na = 110.719, mnc_na = 111.108, mh1_na = 113.429, r2_na = 115.752, mnk_na = 111.258, mnc2_na = 115.883, isp_na = 111.146, isc_na = 167.95, min_na = 110.719 |
-| branch | ss_125_0v90_bcs | ptat_na = 139.547, tail_half_na = 139.214, stage2_na = 139.225, mnc_na = 138.909, mh1_na = 224.471, r2_na = 225.007, mnk_na = 139.41, mnc2_na = 224.775, isp_na = 139.153, isc_na = 330.567, min_na = 138.909 |
-| branch | ss_125_0v90_wcs | ptat_na = 111.126, tail_half_na = 110.883, stage2_na = 110.876, mnc_na = 110.708, mh1_na = 179.057, r2_na = 179.596, mnk_na = 111.029, mnc2_na = 179.469, isp_na = 110.837, isc_na = 263.786, min_na = 110.708 |
-| branch | ss_m40_0v90_bcs | ptat_na = 139.547, tail_half_na = 139.214, stage2_na = 139.225, mnc_na = 138.909, mh1_na = 224.471, r2_na = 225.007, mnk_na = 139.41, mnc2_na = 224.775, isp_na = 139.153, isc_na = 330.567, min_na = 138.909 |
-| branch | ss_m40_0v90_wcs | ptat_na = 111.126, tail_half_na = 110.883, stage2_na = 110.876, mnc_na = 110.708, mh1_na = 179.057, r2_na = 179.596, mnk_na = 111.029, mnc2_na = 179.469, isp_na = 110.837, isc_na = 263.786, min_na = 110.708 |
-| icmr | ff_125_0v90_bcs | cm_mv = 134.5, upper_mv = 374.697, lower_mv = 71.0521, margin_mv = 71.0521 |
-| icmr | ff_125_0v90_wcs | cm_mv = 132.6, upper_mv = 387.738, lower_mv = 71.9856, margin_mv = 71.9856 |
-| icmr | ff_m40_1v32_bcs | cm_mv = 78.9656, upper_mv = 735.629, lower_mv = 51.1167, margin_mv = 51.1167 |
-| icmr | ff_m40_1v32_wcs | cm_mv = 76.8579, upper_mv = 744.062, lower_mv = 50.6338, margin_mv = 50.6338 |
-| icmr | ss_125_0v90_bcs | cm_mv = 138.356, upper_mv = 271.98, lower_mv = 106.771, margin_mv = 106.771 |
-| icmr | ss_125_0v90_wcs | cm_mv = 136.247, upper_mv = 285.391, lower_mv = 108.737, margin_mv = 108.737 |
-| icmr | ss_m40_0v90_bcs | cm_mv = 78.8795, upper_mv = 220.465, lower_mv = 79.1517, margin_mv = 79.1517 |
-| icmr | ss_m40_0v90_wcs | cm_mv = 76.6883, upper_mv = 229.041, lower_mv = 78.7039, margin_mv = 78.7039 |
-| loop | ff_125_0v90_bcs | pm_amp_deg = 92.64, ugf_amp_hz = 2.196e+05, gain_amp_db = 21.55, pm_r2_deg = 79.95, ugf_r2_hz = 8.306e+04, gain_r2_db = 22.75, pm_fvf_deg = 125.20, ugf_fvf_hz = 1.194e+05, gain_fvf_db = 6.77, pm_deg = 79.95 |
-| loop | ff_125_0v90_wcs | pm_amp_deg = 102.60, ugf_amp_hz = 1.645e+05, gain_amp_db = 19.28, pm_r2_deg = 81.31, ugf_r2_hz = 5.631e+04, gain_r2_db = 27.22, pm_fvf_deg = 141.23, ugf_fvf_hz = 5.445e+04, gain_fvf_db = 3.74, pm_deg = 81.31 |
-| loop | ff_m40_1v32_bcs | pm_amp_deg = 56.01, ugf_amp_hz = 4.497e+05, gain_amp_db = 36.92, pm_r2_deg = 66.66, ugf_r2_hz = 1.943e+05, gain_r2_db = 24.00, pm_fvf_deg = 87.48, ugf_fvf_hz = 4.062e+05, gain_fvf_db = 18.45, pm_deg = 56.01 |
-| loop | ff_m40_1v32_wcs | pm_amp_deg = 56.01, ugf_amp_hz = 3.984e+05, gain_amp_db = 37.32, pm_r2_deg = 70.01, ugf_r2_hz = 1.431e+05, gain_r2_db = 23.79, pm_fvf_deg = 89.56, ugf_fvf_hz = 3.988e+05, gain_fvf_db = 19.49, pm_deg = 56.01 |
-| loop | ss_125_0v90_bcs | pm_amp_deg = 77.49, ugf_amp_hz = 2.972e+05, gain_amp_db = 32.42, pm_r2_deg = 74.37, ugf_r2_hz = 1.257e+05, gain_r2_db = 20.40, pm_fvf_deg = 92.22, ugf_fvf_hz = 2.657e+05, gain_fvf_db = 15.70, pm_deg = 74.37 |
-| loop | ss_125_0v90_wcs | pm_amp_deg = 79.26, ugf_amp_hz = 2.615e+05, gain_amp_db = 32.28, pm_r2_deg = 76.84, ugf_r2_hz = 9.298e+04, gain_r2_db = 20.59, pm_fvf_deg = 95.04, ugf_fvf_hz = 2.546e+05, gain_fvf_db = 16.66, pm_deg = 76.84 |
-| loop | ss_m40_0v90_bcs | pm_amp_deg = 59.89, ugf_amp_hz = 4.244e+05, gain_amp_db = 36.98, pm_r2_deg = 62.43, ugf_r2_hz = 2.291e+05, gain_r2_db = 28.16, pm_fvf_deg = 87.33, ugf_fvf_hz = 3.251e+05, gain_fvf_db = 14.04, pm_deg = 59.89 |
-| loop | ss_m40_0v90_wcs | pm_amp_deg = 59.95, ugf_amp_hz = 3.762e+05, gain_amp_db = 37.32, pm_r2_deg = 65.43, ugf_r2_hz = 1.724e+05, gain_r2_db = 27.89, pm_fvf_deg = 89.72, ugf_fvf_hz = 3.122e+05, gain_fvf_db = 15.49, pm_deg = 59.95 |
-| startup | ff_125_0v90_bcs_state_zero | settle_zero_us = 31.945, final_zero_mv = 399.568, code = 27 |
-| startup | ff_125_0v90_bcs_tramp_10u | settle_first_us = 14.352, final_first_mv = 399.568, settle_short_off_us = 12.640, final_short_off_mv = 399.568, settle_long_off_us = 14.352, final_long_off_mv = 399.568, code = 27, settle_us = 14.352 |
-| startup | ff_125_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 399.568, settle_short_off_us = 0.000, final_short_off_mv = 399.568, settle_long_off_us = 0.000, final_long_off_mv = 399.568, code = 27, settle_us = 0.000 |
-| startup | ff_125_0v90_wcs_state_zero | settle_zero_us = 39.593, final_zero_mv = 400.580, code = 31 |
-| startup | ff_125_0v90_wcs_tramp_10u | settle_first_us = 19.713, final_first_mv = 400.580, settle_short_off_us = 17.415, final_short_off_mv = 400.580, settle_long_off_us = 19.716, final_long_off_mv = 400.580, code = 31, settle_us = 19.716 |
-| startup | ff_125_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.580, settle_short_off_us = 0.000, final_short_off_mv = 400.580, settle_long_off_us = 0.000, final_long_off_mv = 400.580, code = 31, settle_us = 0.000 |
-| startup | ff_m40_1v32_bcs_state_zero | settle_zero_us = 42.372, final_zero_mv = 400.519, code = 27 |
-| startup | ff_m40_1v32_bcs_tramp_10u | settle_first_us = 19.212, final_first_mv = 400.515, settle_short_off_us = 11.948, final_short_off_mv = 400.514, settle_long_off_us = 14.896, final_long_off_mv = 400.515, code = 27, settle_us = 19.212 |
-| startup | ff_m40_1v32_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.523, settle_short_off_us = 0.000, final_short_off_mv = 400.523, settle_long_off_us = 0.000, final_long_off_mv = 400.523, code = 27, settle_us = 0.000 |
-| startup | ff_m40_1v32_wcs_state_zero | settle_zero_us = 52.275, final_zero_mv = 398.527, code = 29 |
-| startup | ff_m40_1v32_wcs_tramp_10u | settle_first_us = 25.836, final_first_mv = 398.521, settle_short_off_us = 18.249, final_short_off_mv = 398.521, settle_long_off_us = 24.779, final_long_off_mv = 398.521, code = 29, settle_us = 25.836 |
-| startup | ff_m40_1v32_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 398.531, settle_short_off_us = 0.000, final_short_off_mv = 398.531, settle_long_off_us = 0.000, final_long_off_mv = 398.531, code = 29, settle_us = 0.000 |
-| startup | ss_125_0v90_bcs_state_zero | settle_zero_us = 98.615, final_zero_mv = 400.782, code = 3 |
-| startup | ss_125_0v90_bcs_tramp_10u | settle_first_us = 17.679, final_first_mv = 400.782, settle_short_off_us = 12.081, final_short_off_mv = 400.782, settle_long_off_us = 17.673, final_long_off_mv = 400.782, code = 3, settle_us = 17.679 |
-| startup | ss_125_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.782, settle_short_off_us = 0.000, final_short_off_mv = 400.782, settle_long_off_us = 0.000, final_long_off_mv = 400.782, code = 3, settle_us = 0.000 |
-| startup | ss_125_0v90_wcs_state_zero | settle_zero_us = 112.751, final_zero_mv = 399.007, code = 5 |
-| startup | ss_125_0v90_wcs_tramp_10u | settle_first_us = 23.430, final_first_mv = 399.007, settle_short_off_us = 16.992, final_short_off_mv = 399.007, settle_long_off_us = 23.401, final_long_off_mv = 399.007, code = 5, settle_us = 23.430 |
-| startup | ss_125_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 399.007, settle_short_off_us = 0.000, final_short_off_mv = 399.007, settle_long_off_us = 0.000, final_long_off_mv = 399.007, code = 5, settle_us = 0.000 |
-| startup | ss_m40_0v90_bcs_state_zero | settle_zero_us = 104.626, final_zero_mv = 400.990, code = 3 |
-| startup | ss_m40_0v90_bcs_tramp_10u | settle_first_us = 48.111, final_first_mv = 400.981, settle_short_off_us = 13.881, final_short_off_mv = 400.988, settle_long_off_us = 17.232, final_long_off_mv = 400.982, code = 3, settle_us = 48.111 |
-| startup | ss_m40_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.989, settle_short_off_us = 0.000, final_short_off_mv = 400.990, settle_long_off_us = 0.000, final_long_off_mv = 400.990, code = 3, settle_us = 0.000 |
-| startup | ss_m40_0v90_wcs_state_zero | settle_zero_us = 123.270, final_zero_mv = 398.969, code = 4 |
-| startup | ss_m40_0v90_wcs_tramp_10u | settle_first_us = 61.023, final_first_mv = 398.959, settle_short_off_us = 19.522, final_short_off_mv = 398.966, settle_long_off_us = 23.207, final_long_off_mv = 398.958, code = 4, settle_us = 61.023 |
-| startup | ss_m40_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 398.968, settle_short_off_us = 0.000, final_short_off_mv = 398.969, settle_long_off_us = 0.000, final_long_off_mv = 398.969, code = 4, settle_us = 0.000 |
-| trim | ff_125_0v90_bcs | code = 27, vref_untrimmed_mv = 353.430, vref_mv = 399.598, err_pct = 0.1005 |
-| trim | ff_125_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
-| trim | ff_125_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
-| trim | ff_125_0v90_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
-| trim | ff_125_0v90_wcs | code = 31, vref_untrimmed_mv = 342.286, vref_mv = 400.612, err_pct = 0.1529 |
-| trim | ff_125_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
-| trim | ff_125_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
-| trim | ff_125_0v90_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
-| trim | ff_m40_1v32_bcs | code = 27, vref_untrimmed_mv = 354.185, vref_mv = 400.569, err_pct = 0.1423 |
-| trim | ff_m40_1v32_bcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
-| trim | ff_m40_1v32_bcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
-| trim | ff_m40_1v32_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
-| trim | ff_m40_1v32_wcs | code = 29, vref_untrimmed_mv = 346.399, vref_mv = 398.587, err_pct = 0.3531 |
-| trim | ff_m40_1v32_wcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 357.567, vref_mv = 400.756, err_pct = 0.1890 |
-| trim | ff_m40_1v32_wcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
-| trim | ff_m40_1v32_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 348.473, vref_mv = 400.944, err_pct = 0.2360 |
-| trim | ss_125_0v90_bcs | code = 3, vref_untrimmed_mv = 450.627, vref_mv = 400.811, err_pct = 0.2028 |
-| trim | ss_125_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
-| trim | ss_125_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
-| trim | ss_125_0v90_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
-| trim | ss_125_0v90_wcs | code = 5, vref_untrimmed_mv = 438.620, vref_mv = 399.042, err_pct = 0.2394 |
-| trim | ss_125_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
-| trim | ss_125_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
-| trim | ss_125_0v90_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
-| trim | ss_m40_0v90_bcs | code = 3, vref_untrimmed_mv = 451.015, vref_mv = 401.011, err_pct = 0.2528 |
-| trim | ss_m40_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
-| trim | ss_m40_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
-| trim | ss_m40_0v90_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
-| trim | ss_m40_0v90_wcs | code = 4, vref_untrimmed_mv = 443.576, vref_mv = 398.994, err_pct = 0.2514 |
-| trim | ss_m40_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 455.838, vref_mv = 400.766, err_pct = 0.1916 |
-| trim | ss_m40_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
-| trim | ss_m40_0v90_wcs_temp_27_vdd_1.0 | code = 4, vref_untrimmed_mv = 446.739, vref_mv = 401.880, err_pct = 0.4700 |
+| branch | ff_125_0v90_bcs | ptat_na = 139.377, tail_half_na = 139.127, stage2_na = 138.917, mnc_na = 138.989, mh1_na = 146.393, r2_na = 147.842, mnk_na = 139.287, mnc2_na = 147.952, isp_na = 139.096, isc_na = 224.003, min_na = 138.917 |
+| branch | ff_125_0v90_wcs | ptat_na = 111.097, tail_half_na = 110.899, stage2_na = 110.726, mnc_na = 110.819, mh1_na = 114.972, r2_na = 116.429, mnk_na = 111.019, mnc2_na = 116.562, isp_na = 110.876, isc_na = 176.24, min_na = 110.726 |
+| branch | ff_m40_1v32_bcs | ptat_na = 139.491, tail_half_na = 139.31, stage2_na = 138.748, mnc_na = 139.219, mh1_na = 145.945, r2_na = 148.295, mnk_na = 139.433, mnc2_na = 148.399, isp_na = 139.288, isc_na = 224.771, min_na = 138.748 |
+| branch | ff_m40_1v32_wcs | ptat_na = 111.192, tail_half_na = 111.03, stage2_na = 110.586, mnc_na = 110.975, mh1_na = 114.593, r2_na = 116.913, mnk_na = 111.124, mnc2_na = 117.041, isp_na = 111.013, isc_na = 177.041, min_na = 110.586 |
+| branch | ss_125_0v90_bcs | ptat_na = 139.545, tail_half_na = 139.208, stage2_na = 139.218, mnc_na = 138.903, mh1_na = 225.754, r2_na = 226.285, mnk_na = 139.404, mnc2_na = 226.051, isp_na = 139.143, isc_na = 347.286, min_na = 138.903 |
+| branch | ss_125_0v90_wcs | ptat_na = 111.124, tail_half_na = 110.876, stage2_na = 110.87, mnc_na = 110.702, mh1_na = 180.298, r2_na = 180.832, mnk_na = 111.023, mnc2_na = 180.702, isp_na = 110.828, isc_na = 277.451, min_na = 110.702 |
+| branch | ss_m40_0v90_bcs | ptat_na = 139.545, tail_half_na = 139.208, stage2_na = 139.218, mnc_na = 138.903, mh1_na = 225.754, r2_na = 226.285, mnk_na = 139.404, mnc2_na = 226.051, isp_na = 139.143, isc_na = 347.286, min_na = 138.903 |
+| branch | ss_m40_0v90_wcs | ptat_na = 111.124, tail_half_na = 110.876, stage2_na = 110.87, mnc_na = 110.702, mh1_na = 180.298, r2_na = 180.832, mnk_na = 111.023, mnc2_na = 180.702, isp_na = 110.828, isc_na = 277.451, min_na = 110.702 |
+| icmr | ff_125_0v90_bcs | cm_mv = 135.566, upper_mv = 372.523, lower_mv = 71.7879, margin_mv = 71.7879 |
+| icmr | ff_125_0v90_wcs | cm_mv = 133.748, upper_mv = 385.333, lower_mv = 72.8607, margin_mv = 72.8607 |
+| icmr | ff_m40_1v32_bcs | cm_mv = 78.9349, upper_mv = 735.687, lower_mv = 51.0941, margin_mv = 51.0941 |
+| icmr | ff_m40_1v32_wcs | cm_mv = 76.8222, upper_mv = 744.13, lower_mv = 50.6067, margin_mv = 50.6067 |
+| icmr | ss_125_0v90_bcs | cm_mv = 139.568, upper_mv = 269.597, lower_mv = 107.525, margin_mv = 107.525 |
+| icmr | ss_125_0v90_wcs | cm_mv = 137.625, upper_mv = 282.653, lower_mv = 109.65, margin_mv = 109.65 |
+| icmr | ss_m40_0v90_bcs | cm_mv = 78.8781, upper_mv = 220.468, lower_mv = 79.1507, margin_mv = 79.1507 |
+| icmr | ss_m40_0v90_wcs | cm_mv = 76.6867, upper_mv = 229.044, lower_mv = 78.7026, margin_mv = 78.7026 |
+| loop | ff_125_0v90_bcs | pm_amp_deg = 93.78, ugf_amp_hz = 2.585e+05, gain_amp_db = 22.02, pm_r2_deg = 79.75, ugf_r2_hz = 8.567e+04, gain_r2_db = 21.97, pm_fvf_deg = 122.01, ugf_fvf_hz = 1.333e+05, gain_fvf_db = 7.59, pm_deg = 79.75 |
+| loop | ff_125_0v90_wcs | pm_amp_deg = 101.44, ugf_amp_hz = 2.037e+05, gain_amp_db = 19.84, pm_r2_deg = 81.29, ugf_r2_hz = 5.834e+04, gain_r2_db = 25.70, pm_fvf_deg = 137.45, ugf_fvf_hz = 6.596e+04, gain_fvf_db = 4.64, pm_deg = 81.29 |
+| loop | ff_m40_1v32_bcs | pm_amp_deg = 59.03, ugf_amp_hz = 5.092e+05, gain_amp_db = 36.91, pm_r2_deg = 66.61, ugf_r2_hz = 1.941e+05, gain_r2_db = 24.00, pm_fvf_deg = 87.51, ugf_fvf_hz = 4.059e+05, gain_fvf_db = 18.45, pm_deg = 59.03 |
+| loop | ff_m40_1v32_wcs | pm_amp_deg = 58.24, ugf_amp_hz = 4.536e+05, gain_amp_db = 37.31, pm_r2_deg = 69.97, ugf_r2_hz = 1.43e+05, gain_r2_db = 23.79, pm_fvf_deg = 89.59, ugf_fvf_hz = 3.985e+05, gain_fvf_db = 19.48, pm_deg = 58.24 |
+| loop | ss_125_0v90_bcs | pm_amp_deg = 78.65, ugf_amp_hz = 3.497e+05, gain_amp_db = 32.68, pm_r2_deg = 74.01, ugf_r2_hz = 1.277e+05, gain_r2_db = 20.37, pm_fvf_deg = 92.01, ugf_fvf_hz = 2.676e+05, gain_fvf_db = 15.77, pm_deg = 74.01 |
+| loop | ss_125_0v90_wcs | pm_amp_deg = 78.14, ugf_amp_hz = 3.162e+05, gain_amp_db = 32.62, pm_r2_deg = 76.42, ugf_r2_hz = 9.495e+04, gain_r2_db = 20.60, pm_fvf_deg = 94.90, ugf_fvf_hz = 2.567e+05, gain_fvf_db = 16.75, pm_deg = 76.42 |
+| loop | ss_m40_0v90_bcs | pm_amp_deg = 63.32, ugf_amp_hz = 4.818e+05, gain_amp_db = 36.98, pm_r2_deg = 62.35, ugf_r2_hz = 2.291e+05, gain_r2_db = 28.16, pm_fvf_deg = 87.34, ugf_fvf_hz = 3.249e+05, gain_fvf_db = 14.04, pm_deg = 62.35 |
+| loop | ss_m40_0v90_wcs | pm_amp_deg = 62.52, ugf_amp_hz = 4.299e+05, gain_amp_db = 37.32, pm_r2_deg = 65.36, ugf_r2_hz = 1.724e+05, gain_r2_db = 27.89, pm_fvf_deg = 89.74, ugf_fvf_hz = 3.121e+05, gain_fvf_db = 15.49, pm_deg = 62.52 |
+| startup | ff_125_0v90_bcs_state_zero | settle_zero_us = 30.238, final_zero_mv = 399.240, code = 26 |
+| startup | ff_125_0v90_bcs_tramp_10u | settle_first_us = 13.826, final_first_mv = 399.240, settle_short_off_us = 12.107, final_short_off_mv = 399.240, settle_long_off_us = 13.823, final_long_off_mv = 399.240, code = 26, settle_us = 13.826 |
+| startup | ff_125_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 399.240, settle_short_off_us = 0.000, final_short_off_mv = 399.240, settle_long_off_us = 0.000, final_long_off_mv = 399.240, code = 26, settle_us = 0.000 |
+| startup | ff_125_0v90_wcs_state_zero | settle_zero_us = 37.636, final_zero_mv = 401.399, code = 30 |
+| startup | ff_125_0v90_wcs_tramp_10u | settle_first_us = 18.989, final_first_mv = 401.399, settle_short_off_us = 16.710, final_short_off_mv = 401.399, settle_long_off_us = 18.988, final_long_off_mv = 401.399, code = 30, settle_us = 18.989 |
+| startup | ff_125_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 401.399, settle_short_off_us = 0.000, final_short_off_mv = 401.399, settle_long_off_us = 0.000, final_long_off_mv = 401.399, code = 30, settle_us = 0.000 |
+| startup | ff_m40_1v32_bcs_state_zero | settle_zero_us = 41.995, final_zero_mv = 400.604, code = 27 |
+| startup | ff_m40_1v32_bcs_tramp_10u | settle_first_us = 17.744, final_first_mv = 400.604, settle_short_off_us = 13.299, final_short_off_mv = 400.604, settle_long_off_us = 14.694, final_long_off_mv = 400.604, code = 27, settle_us = 17.744 |
+| startup | ff_m40_1v32_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.604, settle_short_off_us = 0.000, final_short_off_mv = 400.604, settle_long_off_us = 0.000, final_long_off_mv = 400.604, code = 27, settle_us = 0.000 |
+| startup | ff_m40_1v32_wcs_state_zero | settle_zero_us = 51.841, final_zero_mv = 398.557, code = 29 |
+| startup | ff_m40_1v32_wcs_tramp_10u | settle_first_us = 25.312, final_first_mv = 398.557, settle_short_off_us = 17.588, final_short_off_mv = 398.557, settle_long_off_us = 22.020, final_long_off_mv = 398.557, code = 29, settle_us = 25.312 |
+| startup | ff_m40_1v32_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 398.557, settle_short_off_us = 0.000, final_short_off_mv = 398.557, settle_long_off_us = 0.000, final_long_off_mv = 398.557, code = 29, settle_us = 0.000 |
+| startup | ss_125_0v90_bcs_state_zero | settle_zero_us = 92.915, final_zero_mv = 400.372, code = 2 |
+| startup | ss_125_0v90_bcs_tramp_10u | settle_first_us = 16.967, final_first_mv = 400.372, settle_short_off_us = 11.617, final_short_off_mv = 400.372, settle_long_off_us = 16.966, final_long_off_mv = 400.372, code = 2, settle_us = 16.967 |
+| startup | ss_125_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.372, settle_short_off_us = 0.000, final_short_off_mv = 400.372, settle_long_off_us = 0.000, final_long_off_mv = 400.372, code = 2, settle_us = 0.000 |
+| startup | ss_125_0v90_wcs_state_zero | settle_zero_us = 104.529, final_zero_mv = 399.725, code = 4 |
+| startup | ss_125_0v90_wcs_tramp_10u | settle_first_us = 22.645, final_first_mv = 399.725, settle_short_off_us = 16.370, final_short_off_mv = 399.725, settle_long_off_us = 22.630, final_long_off_mv = 399.725, code = 4, settle_us = 22.645 |
+| startup | ss_125_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 399.725, settle_short_off_us = 0.000, final_short_off_mv = 399.725, settle_long_off_us = 0.000, final_long_off_mv = 399.725, code = 4, settle_us = 0.000 |
+| startup | ss_m40_0v90_bcs_state_zero | settle_zero_us = 102.451, final_zero_mv = 398.180, code = 2 |
+| startup | ss_m40_0v90_bcs_tramp_10u | settle_first_us = 45.061, final_first_mv = 398.180, settle_short_off_us = 13.500, final_short_off_mv = 398.180, settle_long_off_us = 15.983, final_long_off_mv = 398.180, code = 2, settle_us = 45.061 |
+| startup | ss_m40_0v90_bcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 398.180, settle_short_off_us = 0.000, final_short_off_mv = 398.180, settle_long_off_us = 0.000, final_long_off_mv = 398.180, code = 2, settle_us = 0.000 |
+| startup | ss_m40_0v90_wcs_state_zero | settle_zero_us = 121.359, final_zero_mv = 400.749, code = 4 |
+| startup | ss_m40_0v90_wcs_tramp_10u | settle_first_us = 57.583, final_first_mv = 400.749, settle_short_off_us = 19.156, final_short_off_mv = 400.749, settle_long_off_us = 21.496, final_long_off_mv = 400.749, code = 4, settle_us = 57.583 |
+| startup | ss_m40_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.749, settle_short_off_us = 0.000, final_short_off_mv = 400.749, settle_long_off_us = 0.000, final_long_off_mv = 400.749, code = 4, settle_us = 0.000 |
+| trim | ff_125_0v90_bcs | code = 26, vref_untrimmed_mv = 356.305, vref_mv = 399.279, err_pct = 0.1802 |
+| trim | ff_125_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 356.508, vref_mv = 399.582, err_pct = 0.1044 |
+| trim | ff_125_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 347.387, vref_mv = 399.705, err_pct = 0.0737 |
+| trim | ff_125_0v90_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 356.508, vref_mv = 399.582, err_pct = 0.1044 |
+| trim | ff_125_0v90_wcs | code = 30, vref_untrimmed_mv = 345.951, vref_mv = 401.444, err_pct = 0.3610 |
+| trim | ff_125_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 356.508, vref_mv = 399.582, err_pct = 0.1044 |
+| trim | ff_125_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 347.387, vref_mv = 399.705, err_pct = 0.0737 |
+| trim | ff_125_0v90_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 347.387, vref_mv = 399.705, err_pct = 0.0737 |
+| trim | ff_m40_1v32_bcs | code = 27, vref_untrimmed_mv = 354.248, vref_mv = 400.659, err_pct = 0.1648 |
+| trim | ff_m40_1v32_bcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 356.508, vref_mv = 399.582, err_pct = 0.1044 |
+| trim | ff_m40_1v32_bcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 347.387, vref_mv = 399.705, err_pct = 0.0737 |
+| trim | ff_m40_1v32_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 356.508, vref_mv = 399.582, err_pct = 0.1044 |
+| trim | ff_m40_1v32_wcs | code = 29, vref_untrimmed_mv = 346.416, vref_mv = 398.625, err_pct = 0.3438 |
+| trim | ff_m40_1v32_wcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 356.508, vref_mv = 399.582, err_pct = 0.1044 |
+| trim | ff_m40_1v32_wcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 347.387, vref_mv = 399.705, err_pct = 0.0737 |
+| trim | ff_m40_1v32_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 347.387, vref_mv = 399.705, err_pct = 0.0737 |
+| trim | ss_125_0v90_bcs | code = 2, vref_untrimmed_mv = 455.331, vref_mv = 400.406, err_pct = 0.1015 |
+| trim | ss_125_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 456.614, vref_mv = 401.440, err_pct = 0.3601 |
+| trim | ss_125_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 3, vref_untrimmed_mv = 447.520, vref_mv = 398.089, err_pct = 0.4777 |
+| trim | ss_125_0v90_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 456.614, vref_mv = 401.440, err_pct = 0.3601 |
+| trim | ss_125_0v90_wcs | code = 4, vref_untrimmed_mv = 444.320, vref_mv = 399.766, err_pct = 0.0585 |
+| trim | ss_125_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 456.614, vref_mv = 401.440, err_pct = 0.3601 |
+| trim | ss_125_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 3, vref_untrimmed_mv = 447.520, vref_mv = 398.089, err_pct = 0.4777 |
+| trim | ss_125_0v90_wcs_temp_27_vdd_1.0 | code = 3, vref_untrimmed_mv = 447.520, vref_mv = 398.089, err_pct = 0.4777 |
+| trim | ss_m40_0v90_bcs | code = 2, vref_untrimmed_mv = 453.006, vref_mv = 398.207, err_pct = 0.4483 |
+| trim | ss_m40_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 456.614, vref_mv = 401.440, err_pct = 0.3601 |
+| trim | ss_m40_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 3, vref_untrimmed_mv = 447.520, vref_mv = 398.089, err_pct = 0.4777 |
+| trim | ss_m40_0v90_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 456.614, vref_mv = 401.440, err_pct = 0.3601 |
+| trim | ss_m40_0v90_wcs | code = 4, vref_untrimmed_mv = 445.564, vref_mv = 400.781, err_pct = 0.1954 |
+| trim | ss_m40_0v90_wcs_passives_bcs_temp_27_vdd_1.0 | code = 2, vref_untrimmed_mv = 456.614, vref_mv = 401.440, err_pct = 0.3601 |
+| trim | ss_m40_0v90_wcs_passives_wcs_temp_27_vdd_1.0 | code = 3, vref_untrimmed_mv = 447.520, vref_mv = 398.089, err_pct = 0.4777 |
+| trim | ss_m40_0v90_wcs_temp_27_vdd_1.0 | code = 3, vref_untrimmed_mv = 447.520, vref_mv = 398.089, err_pct = 0.4777 |

@@ -19,5 +19,6 @@ transient of the same deck from it, whose final values of the macro's nets seed
 (.nodeset) the operating point of the ac runs; the core must then run, else the run
 fails. `signoff sim benches/crossings.toml loop --corner ss_m40_0v90_bcs --samples 0`
 after the fix: amplifier loop 63.3 degrees, R2 loop 62.4, follower loop 87.3, all met
-(the bench printed that it redid the follower loop's point). The crossings' table keeps
-the failed run until `make crossings` is run again.
+(the bench printed that it redid the follower loop's point). The next whole run of `make
+crossings` (doc/crossings.md, written 14:46) redid it there too, and met every loop row at
+all eight crossings.
