@@ -45,16 +45,29 @@ def leak(temp_c):
     return (t / 398.15) ** 3 * math.exp(1.12 / K_OVER_Q * (1 / 398.15 - 1 / t))
 
 
-def currents(p, temp_c):
-    """(I_P, I_C, V_GS, r, V(rt), R2) at temp_c from the parameters p."""
-    t, dt, lk = temp_c + 273.15, temp_c - 27.0, leak(temp_c)
-    vt = K_OVER_Q * t
+def terms(p, temp_c):
+    """The header's three kinds of temperature term at temp_c: res(n), a resistor with
+    its quadratic TC; factor(n), quadratic plus leak; small(n), linear plus leak."""
+    dt, lk = temp_c - 27.0, leak(temp_c)
 
     def res(n):
         return p[n + "_27"] * (1 + p[n + "_tc1"] * dt + p[n + "_tc2"] * dt * dt)
 
     def factor(n):
         return p[n + "_0"] + p[n + "_1"] * dt + p[n + "_2"] * dt * dt + p[n + "_lk"] * lk
+
+    def small(n):
+        return p[n + "_0"] + p[n + "_1"] * dt + p[n + "_lk"] * lk
+
+    return res, factor, small
+
+
+def currents(p, temp_c):
+    """(I_P, I_C, V_GS, r, V(rt), R2) at temp_c from the parameters p."""
+    t, dt = temp_c + 273.15, temp_c - 27.0
+    lk = leak(temp_c)
+    vt = K_OVER_Q * t
+    res, factor, _ = terms(p, temp_c)
 
     r2 = res("r2")
     rpar = p["rpar_27"] * r2 / p["r2_27"]
@@ -75,17 +88,7 @@ def currents(p, temp_c):
 
 
 def vref_eq(p, code, vdd, temp_c):
-    dt, lk = temp_c - 27.0, leak(temp_c)
-
-    def res(n):
-        return p[n + "_27"] * (1 + p[n + "_tc1"] * dt + p[n + "_tc2"] * dt * dt)
-
-    def factor(n):
-        return p[n + "_0"] + p[n + "_1"] * dt + p[n + "_2"] * dt * dt + p[n + "_lk"] * lk
-
-    def small(n):
-        return p[n + "_0"] + p[n + "_1"] * dt + p[n + "_lk"] * lk
-
+    res, factor, small = terms(p, temp_c)
     ip, ic, *_ = currents(p, temp_c)
     isp, isc = factor("wp") * ip, factor("wc") * ic
     g = isp * small("lamp") + isc * small("lamc")
@@ -104,17 +107,7 @@ def block_data(p, vdd=1.0):
             for case in ("fix", "lo", "hi", "s_lo", "s_hi")}
     string = {cur: {q: [] for q in ("top", "t0", "vref", "r1")} for cur in ("a", "b")}
     for temp in temps:
-        dt, lk = temp - 27.0, leak(temp)
-
-        def res(n):
-            return p[n + "_27"] * (1 + p[n + "_tc1"] * dt + p[n + "_tc2"] * dt * dt)
-
-        def factor(n):
-            return p[n + "_0"] + p[n + "_1"] * dt + p[n + "_2"] * dt * dt + p[n + "_lk"] * lk
-
-        def small(n):
-            return p[n + "_0"] + p[n + "_1"] * dt + p[n + "_lk"] * lk
-
+        res, factor, small = terms(p, temp)
         ip, ic, vgs, r, vrt, r2 = currents(p, temp)
         isp, isc = factor("wp") * ip, factor("wc") * ic
         outs = {"fix": (p["v_fix"], vdd), "lo": (model.V_FIX - model.V_STEP, vdd),
