@@ -123,8 +123,11 @@ PTAT pair's drain junctions leak unequally when hot"), so there is no hot fall; 
 left is a bow of 2 to 3 mV, not the S-shape of a fully corrected reference. The curvature
 term works and has the right sign (without it the cold end is 0.7 to 1.7 mV lower at every
 corner: design note "The curvature copy did no useful work", with both curves), but its
-size is short of the bow: three attempts to enlarge it, and why it can't be done within
-the power row with this pair, are in the design note "Vref(T) is a bow, not an S".
+size is short of the bow. Six attempts to enlarge it are in the design note "Vref(T) is a
+bow, not an S": each corner alone can be given an S, but a larger correction takes CTAT
+slope, and a weak-inversion V_GS spreads with its threshold and its bias current in value,
+not in slope, so one set of weights and one trim tilt the other corners by more than the
+bow they remove (scratch sweeps of the schematic).
 
 ![Vref(T) at tt, slow and fast](doc/vref_tt.png)
 

@@ -129,7 +129,9 @@ schematic.
 A bow at tt and slow, peaking near 20 to 25 °C and 2.6 mV lower at 125 °C; at fast it
 rises from -40 °C to a plateau near 50 °C and turns up above 100 °C. It is not the
 S-shape of a fully corrected reference: the curvature term works and has the right sign,
-but its size is short of the bow (design note "Vref(T) is a bow, not an S").
+but its size is short of the bow, and a larger one, with one set of weights and one trim,
+tilts some corner by more than the bow it removes (design note "Vref(T) is a bow, not an
+S", six attempts).
 
 ![Vref(T) at tt, slow and fast](vref_tt.png)
 
@@ -352,7 +354,8 @@ weak-inversion current and gate-source voltage moves with it.
 - The curvature term r = n·V_T·ln(8·I_P/I_C) is convex and enters I_C through MN_C's
   source, as the reference paper does; without it the cold end falls 0.7 to 1.7 mV further
   (design note "The curvature copy did no useful work"). It is short of the bow, so the
-  curve is a bow, not an S (design note "Vref(T) is a bow, not an S").
+  curve is a bow, not an S; making it larger spreads the linear TC over the threshold and
+  passive corners (design note "Vref(T) is a bow, not an S").
 - The start-up is shown at both temperature ends, from both ramps and the zero state.
 
 ## 10 Integration notes

@@ -50,9 +50,79 @@ scratch sweeps, and the signoff run's tc rows (README) meet tc_stretch (80 ppm/C
 three corners. The S-shape is not reached; it would need a curvature term with more T*lnT
 per unit of linear TC than this pair gives, or a current budget this macro does not have.
 
+**Second pass, after the rest of the specification was built** (three more attempts;
+scratch dc sweeps of the schematic, whole circuit with the trim logic, -40 to 125 C in 5 C
+steps, the code chosen at 27 C as the tc bench chooses it; ammeters on isp, isc and I_P.
+Where a and b are "refitted", the weights were applied to the sweep's own isp, isc and
+string currents, not simulated again; every figure below is from these scratch runs, not
+from the tc bench.)
+
+4. *r into the string's foot as a voltage.* The string's foot at r (RB to r; the sink MS
+   takes the string's current too), isp brought in lower on the string so that a and b keep
+   their balance. Two faults in the shape of the idea, both measured:
+   - r then hangs on MS's gate voltage: MN_C2's drain c2 drives MS, so the sink's size sets
+     V_DS(MN_C2), and r moves by about 2.4 mV per 100 mV of it (tt, -40 C: r 36.3, 38.6,
+     40.1 mV at V_DS 0.29, 0.40, 0.49 V with MS 2u/2u, 0.5u/2u, 0.5u/4u): the kit's long
+     NMOS keeps a drain-induced shift in weak inversion. A cascode on MN_C2 (gate at ip)
+     fixed V_DS only where ip is flat (fast), not at slow, where ip rises 15 mV.
+   - the trim scales only the string's current part, not the foot's r, so the linear TC
+     follows the code: with MS 0.5u/2u, tt 31.1 (code 15), slow 142.1 (code 4), fast 61.9
+     ppm/C (code 27); with MS 2u/2u 65.5 / 74.3 / 237.7.
+5. *More of r in the CTAT current.* MN_C's source at k*r + I_P*150 um of rppd, k set by a
+   controlled source (a scratch stand-in; a divider gives at most 1), a and b refitted per
+   corner and on the three corners at once:
+   - per corner the bow is nulled and the curves turn into an S: best box 20.9 / 27.0 /
+     25.8 ppm/C at k = 0.75, 16.8 / 23.0 / 29.7 at 1.0, 8.0 / 15.5 / 38.8 at 1.5 (tt / slow /
+     fast);
+   - on the three corners at once the worst grows instead, 58.5 at k = 0.75, 63.2 at 1.0,
+     72.2 at 1.5, 78.7 at 1.75: the per-corner weights part (a/b at k = 1.5: 0.580 tt, 0.595
+     slow, 0.475 fast). Two causes, each seen alone:
+     - fast turns up above 95 C because the amplifier's offset grows (dn - dp at ff, 1.32 V:
+       -0.20 mV at -40 C, -0.31 at 40 C, -1.42 at 120 C), which raises I_P by about 2 %.
+       With RLP, RLN 2200 um and M3, M4, M6 1u/16u (below) it stays within -0.36 mV, and
+       the per-corner best at k = 1.5 is 8.6 / 14.8 / 13.5, yet on the three at once still
+       36.9 / 47.5 / 52.3.
+     - the weight that flattens each corner moves with the threshold and the passives, one
+       factor at a time at k = 1.5 (a/b): tt 0.585; ff at 1.0 V 0.530; tt with the passives
+       at bcs 0.560; ss at 1.0 V 0.570; ss with wcs 0.595; tt at 1.32 V 0.585. A threshold
+       shift moves V_GS(MN_C) but not its slope, and a passive shift moves MN_C's bias
+       current and so its V_GS by n*V_T*ln(R/R_typ), a PTAT step. The larger r's share,
+       the smaller x's CTAT slope and the more a given spread tilts the curve; at k = 0.75
+       the tilt is below the bow, at 1.5 above it.
+   A stack of two pairs (MN_K2 on MN_K at I_P; MN_C2B following ik over MN_C2 as a diode,
+   at I_C) doubles r with no extra branch, but does not fit between the supplies: at ff,
+   125 C ik is 0.21 V and MN_C2B keeps 10 to 30 mV of V_DS, while at ss, -40 C, 0.9 V the
+   sink's gate c2 reaches 0.83 V (MS 0.3u/30u); no MS size serves both ends.
+6. *A trim that also sets the linear TC.* Since the threshold spread moves the untrimmed
+   Vref and the needed weight together (ff: Vref low and too PTAT), isp was brought into
+   the string at tap 17, so that codes above it trim b alone and codes below trim both
+   (segments 13.9 um below, 19.3 um above, RB 1199 um, isc 1.25 units, RDA 150 um, RDB
+   removed, so k = 1.0): S-shaped at all three corners, 19.9 / 21.5 / 38.8 ppm/C (codes 15,
+   4, 27). But the passives move the untrimmed Vref the same way with the opposite tilt, so
+   at the passive crossings it is much worse than the present circuit: ss 1.0 V bcs 78.8
+   (present 48.5), ss 0.9 V bcs 93.2 (47.1), ff 1.0 V wcs 96.6 (24.1), ff 1.32 V wcs 93.2
+   (20.2) ppm/C, and ff wcs needs code 31, outside the 2..29 that R13 keeps. Not adopted.
+
+**Where this leaves the S.** Each corner alone can be given an S (attempts 3, 5, 6); one
+set of weights cannot, because the curvature that the pair adds must be paid for in
+linear CTAT slope, and a weak-inversion V_GS spreads in value, not in slope, with its
+threshold and its bias current. A reference with an S at every corner would need a trim of
+its TC as well as its value (the specification fixes one 5-bit trim), or a CTAT voltage
+whose slope follows its value. The present circuit (k = 0.75, uniform trim) keeps the
+flattest worst case found over the three corners and the passive crossings.
+
 **Side finding, not adopted.** The amplifier's offset (dn - dp) grows when hot: -0.2 mV
 at ff, -40 C, -1.7 mV at ff, 125 C (scratch sweep), because M3, M4 and the input pair run
 at 4 to 5 V_T of V_DS there (n1 0.157 V, ib - n1 0.175 V at ff, 125 C, 1.32 V). Raising
 the input common mode (RLP, RLN 2200 um) and M3, M4, M6 to 1u/16u cut it to -0.40 mV, but
 the box moved by less than 2 ppm/C (44 / 37 / 44 against 46 / 45 / 45): it is left as it
-is, since it would redraw the amplifier and add 1900 um of resistor to the core.
+is, since it would redraw the amplifier and add 1900 um of resistor to the core. Second pass:
+the offset comes from the first stage's low drain voltages, not from a leak of one device:
+M3, M4 and M6 at 4u/4u instead of 2u/8u (lower V_GS(M3), so more V_SD on the input pair but
+less V_DS on M3, M4) made it worse, -8.8 mV at ff, 120 C (8u/2u: -60 mV). Raising the input
+common mode with RLP, RLN 2200 um alone (dp 76.7 to 136.0 mV at slow, -40 C) widens the
+input-range margin there (lower edge 78.7 to 137.9 mV, upper 228.8 to 169.7 mV; one scratch
+operating point, the icmr bench's formulas) and moves the tc-bench-like sweep from
+43.6 / 42.4 / 49.0 to 45.4 / 40.2 / 40.3 ppm/C (tt / slow / fast, code chosen at 27 C).
+It stays a candidate for the next drawing of the core: it adds 1920 um of rppd to a core
+that already fills 179 of its 200 um, and it does not give the S.
