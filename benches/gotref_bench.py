@@ -19,7 +19,8 @@ import gotref_meas as gm
 ROOT = Path.cwd()
 LOGIC = "build/logic/gotref_trim.spice"
 VCORE = "spice/gotref_vcore.spice"
-LEVELS = [VCORE, "spice/gotref_core.spice", "spice/gotref.spice", LOGIC]
+CORE = "spice/gotref_core.spice"
+LEVELS = [VCORE, CORE, "spice/gotref.spice", LOGIC]
 TRIM_BITS = 5
 CODE_NOMINAL = 14          # 400 mV at tt, 27 C: the centre of the untrimmed spread (design note)
 N_TAPS = 32
@@ -42,6 +43,69 @@ def defines_vcore(path, depth=3):
             if inc.is_file() and defines_vcore(inc, depth - 1):
                 return True
     return False
+
+
+def logical_lines(text):
+    """SPICE text as logical lines: continuation lines (+) joined, comments (*) dropped."""
+    out = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not out:
+                raise gm.BadDataError("a continuation line with nothing before it")
+            out[-1] += " " + stripped[1:].strip()
+        else:
+            out.append(stripped)
+    return out
+
+
+def vcore_ports(vcore_text):
+    """gotref_vcore's ports in order, from the one text that defines the cell."""
+    heads = [l.split() for l in logical_lines(vcore_text)
+             if l.lower().startswith(".subckt ") and l.split()[1].lower() == "gotref_vcore"]
+    if len(heads) != 1:
+        raise gm.BadDataError(f"{len(heads)} definitions of gotref_vcore, one expected")
+    ports = heads[0][2:]
+    if not ports or len(set(ports)) != len(ports):
+        raise gm.BadDataError("gotref_vcore's ports are missing or repeated")
+    return ports
+
+
+def core_nets(vcore_text, core_text):
+    """[(port, net)]: each port of gotref_vcore with the net that joins it in gotref_core,
+    the level above that holds the core's wiring (its ground vss as 0, as benches name it)."""
+    ports = vcore_ports(vcore_text)
+    inst = [l.split() for l in logical_lines(core_text)
+            if l.lower().startswith("x") and l.split()[-1].lower() == "gotref_vcore"]
+    if len(inst) != 1:
+        raise gm.BadDataError(f"{len(inst)} instances of gotref_vcore in gotref_core, one expected")
+    nets = inst[0][1:-1]
+    if len(nets) != len(ports):
+        raise gm.BadDataError(f"gotref_core joins {len(nets)} nets to gotref_vcore's {len(ports)} ports")
+    return [(p, "0" if n == "vss" else n) for p, n in zip(ports, nets)]
+
+
+def macro_nets(root=None):
+    """core_nets of the project's own files (spice/gotref_vcore.spice, gotref_core.spice)."""
+    root = Path(root or ROOT)
+    for f in (VCORE, CORE):
+        if not (root / f).is_file():
+            raise gm.BadDataError(f"{root / f}: no such file")
+    return core_nets((root / VCORE).read_text(), (root / CORE).read_text())
+
+
+def vcore_instance(overrides=None, root=None):
+    """The instance line of gotref_vcore (xvcore) with the nets of gotref_core, the ports
+    named in overrides ({port: net}) on nets of their own."""
+    pairs = macro_nets(root)
+    nets = dict(pairs)
+    for port in overrides or {}:
+        if port not in nets:
+            raise gm.BadDataError(f"gotref_vcore has no port {port}")
+    nets.update(overrides or {})
+    return "xvcore " + " ".join(nets[p] for p, _ in pairs) + " gotref_vcore"
 
 
 # The res and cap library lines of signoff's header, e.g.

@@ -8,9 +8,10 @@ current injection give the loop gain (gotref_meas.tian_loop_gain) and its margin
   r2   the R2 V->I loop of ctat: mirror copy on vgc -> x (R2, MN_C) -> ip -> MH1 -> vgc
   fvf  the follower loop of ctat: c2 (MN_C2's drain) -> ms (gate of the sink MS) -> r
        -> MN_C2 -> c2
-The break sits on a port pair of the drawn core gotref_vcore (spice/gotref_vcore.spice,
-which holds the core's wiring): the probe goes from the pair's driver side to its load
-side, every other pair is joined, and the start-up, rdac and trim logic (code 14, 2 pF
+The break sits on a port pair of the drawn core gotref_vcore (spice/gotref_vcore.spice):
+the probe goes from the pair's driver side to its load side, every other pair is joined
+as gotref_core joins it (read from spice/gotref_core.spice, the one file that holds the
+core's wiring), and the start-up, rdac and trim logic (code 14, 2 pF
 on vref) are attached as in the macro.
 A self-biased core has a dead dc state besides its running one, and ngspice's operating
 point can land in it (dp near 0: at ss, -40 C, 0.9 V with bcs passives, for the follower
@@ -34,19 +35,11 @@ import gotref_meas as gm
 LOOPS = ("amp", "r2", "fvf")
 # Each loop's break: (driver side, load side), ports of gotref_vcore.
 BREAKS = {"amp": ("vga", "vg"), "r2": ("xm", "x"), "fvf": ("c2", "ms")}
-# gotref_vcore's ports in order, each with the net that joins it in the macro.
-PORTS = [("vdd", "vdd"), ("vddp", "vdd"), ("vdda", "vdd"), ("vddc", "vdd"), ("vss", "0"),
-         ("vg", "vg"), ("vga", "vg"), ("x", "x"), ("xm", "x"), ("ip", "ip"), ("ipm", "ip"),
-         ("ik", "ik"), ("ikm", "ik"), ("c2", "c2"), ("c2m", "c2"), ("ms", "c2"),
-         ("ib", "ib"), ("ibm", "ib"), ("isense", "isense"), ("isp", "isum"), ("isc", "isum"), ("dp", "dp"),
-         ("dn", "dn")]
-
-
 def loop_nets(loop):
     """The macro's nets (port -> net) with loop broken: the load side of the break gets a
     net of its own; the driver side keeps the macro's name."""
     driver, load = BREAKS[loop]
-    nets = dict(PORTS)
+    nets = dict(gb.macro_nets())
     if nets[driver] != nets[load]:
         raise gm.BadDataError(f"{loop}: {driver} and {load} are not one net in the macro")
     nets[load] = load + "_load"
@@ -76,7 +69,7 @@ def core(loop):
     driver, load = BREAKS[loop]
     nets = loop_nets(loop)
     net_of_driver = nets[driver]
-    ports = " ".join(nets[p] for p, _ in PORTS)
+    ports = " ".join(nets[p] for p, _ in gb.macro_nets())
     taps = " ".join(f"tap{k}" for k in range(gb.N_TAPS))
     return f"""xvcore {ports} gotref_vcore
 xstartup vdd 0 {nets['vg']} isense {nets['dp']} {nets['dn']} gotref_startup
@@ -112,7 +105,7 @@ print {' '.join('s_' + n for n in nets)}
 
 
 def run(c, loop, seeds=None):
-    drv = dict(PORTS)[BREAKS[loop][0]]
+    drv = dict(gb.macro_nets())[BREAKS[loop][0]]
     body = f"""Vdd vdd 0 {c.vdd}
 {core(loop)}
 {nodeset_lines(seeds) if seeds else ""}

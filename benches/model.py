@@ -438,8 +438,7 @@ def core_block(c):
             f"temp {VMIN_TEMPS[0]:g} {VMIN_TEMPS[1]:g} {VMIN_TEMPS[1] - VMIN_TEMPS[0]:g}",
             "wrdata model_vmin.txt i(vsp) i(vsc) v(dp)"]
     body = f"""Vdd vdd 0 {c.vdd}
-xvcore vdd vdd vdd vdd 0 vg vg x xm ip ipm ik ik c2 c2 c2 ib ib isense isp isc dp dn
-+ gotref_vcore
+{gb.vcore_instance({"xm": "xm", "ipm": "ipm", "isp": "isp", "isc": "isc"})}
 xstartup vdd 0 vg isense dp dn gotref_startup
 Vip ipm ip 0
 Vx xm x 0

@@ -90,3 +90,79 @@ def test_text_params_left_out_of_own_header(tmp_path):
     # a header without them is used as signoff wrote it
     header.write_text(HEADER)
     assert gb.Corner(env).header == header
+
+
+# --- gotref_vcore's ports and the nets that join them (one file holds the core's wiring) ---
+
+ROOT = Path(__file__).resolve().parents[1]
+SMALL_CELL = """* a cell of three ports
+.subckt gotref_vcore a b
++ c
+m1 a b c c nch
+.ends gotref_vcore
+"""
+SMALL_CORE = """.subckt gotref_core vdd vss out
+* the core's wiring
+xv n1 vss
++ out gotref_vcore
+.ends gotref_core
+"""
+
+
+def test_core_nets_known_answer():
+    # continuation lines joined, comments dropped, the ground named 0 as benches name it
+    assert gb.core_nets(SMALL_CELL, SMALL_CORE) == [("a", "n1"), ("b", "0"), ("c", "out")]
+
+
+def test_core_nets_garbled_fail():
+    with pytest.raises(gm.BadDataError):      # a net short
+        gb.core_nets(SMALL_CELL, SMALL_CORE.replace("xv n1 vss", "xv vss"))
+    with pytest.raises(gm.BadDataError):      # a net too many
+        gb.core_nets(SMALL_CELL, SMALL_CORE.replace("xv n1 vss", "xv n1 n2 vss"))
+    with pytest.raises(gm.BadDataError):      # no instance
+        gb.core_nets(SMALL_CELL, SMALL_CORE.replace("gotref_vcore", "other"))
+    with pytest.raises(gm.BadDataError):      # two instances
+        gb.core_nets(SMALL_CELL, SMALL_CORE.replace(".ends", "xw n1 vss out gotref_vcore\n.ends"))
+    with pytest.raises(gm.BadDataError):      # no definition
+        gb.core_nets(SMALL_CELL.replace("gotref_vcore a", "other a"), SMALL_CORE)
+    with pytest.raises(gm.BadDataError):      # a port twice
+        gb.core_nets(SMALL_CELL.replace("+ c", "+ a"), SMALL_CORE)
+    with pytest.raises(gm.BadDataError):      # a continuation with nothing before it
+        gb.logical_lines("+ a b\n")
+
+
+def test_macro_nets_of_the_project():
+    nets = gb.macro_nets(ROOT)
+    # the pairs that gotref_core joins: loop pairs, feeds, and the copies into the string
+    pairs = dict(nets)
+    assert pairs["vss"] == "0" and pairs["vddp"] == "vdd"
+    assert pairs["vga"] == pairs["vg"] == "vg" and pairs["xm"] == pairs["x"] == "x"
+    assert pairs["ms"] == pairs["c2"] == pairs["c2m"] == "c2"
+    assert pairs["isp"] == pairs["isc"] == "isum"
+    assert [p for p, _ in nets][:5] == ["vdd", "vddp", "vdda", "vddc", "vss"]
+
+
+def test_vcore_instance_overrides(tmp_path):
+    line = gb.vcore_instance({"isp": "isp", "isc": "isc"}, ROOT).split()
+    ports = [p for p, _ in gb.macro_nets(ROOT)]
+    assert line[0] == "xvcore" and line[-1] == "gotref_vcore" and len(line) == len(ports) + 2
+    assert line[1 + ports.index("isp")] == "isp" and line[1 + ports.index("isc")] == "isc"
+    assert line[1 + ports.index("vss")] == "0"
+    with pytest.raises(gm.BadDataError):      # no such port
+        gb.vcore_instance({"nope": "n"}, ROOT)
+    with pytest.raises(gm.BadDataError):      # the files missing
+        gb.vcore_instance(None, tmp_path)
+
+
+def test_plain_decks_join_every_port():
+    # the plain decks that instantiate the core (branch, vcore) and gotref_core itself give
+    # gotref_vcore as many nets as it has ports
+    n = len(gb.vcore_ports((ROOT / gb.VCORE).read_text()))
+    found = 0
+    for path in sorted((ROOT / "benches").glob("*.sp")) + [ROOT / gb.CORE]:
+        for line in gb.logical_lines(path.read_text()):
+            words = line.split()
+            if words[0].lower().startswith("x") and words[-1].lower() == "gotref_vcore":
+                assert len(words) - 2 == n, f"{path.name}: {len(words) - 2} nets for {n} ports"
+                found += 1
+    assert found >= 3
