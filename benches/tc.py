@@ -2,9 +2,12 @@
 
 At the corner's process and supply: trim at 27 C (one operating point reads all 32
 taps, the best code is the tap nearest 400 mV), then Vref at that code from -40 to
-125 C in 5 C steps (one operating point each, whole circuit with the trim logic),
-box method. Each operating point must show the core running (dp above 30 mV, Vref
-between 0.3 and 0.5 V), else the run fails.
+125 C in 5 C steps, whole circuit with the trim logic, as one dc sweep of temperature:
+each point starts from the one before, so the sweep stays on the running state once
+the first point has found it. (Separate operating points, one per temperature, can each
+land in the core's dead dc state: at ss, 0.9 V with bcs passives one did, at 15 C.)
+Each point must show the core running (dp above 30 mV, Vref between 0.3 and 0.5 V),
+else the run fails; box method.
 Prints tc_ppm, code, vref_min_mv, vref_max_mv, t_min_c, t_max_c; writes the curve to
 tc_curve.csv in the run folder.
 """
@@ -20,44 +23,59 @@ TEMPS = list(range(-40, 126, 5))
 T_TRIM = 27
 
 
-def sweep(c, code, temps):
-    probes = ["v(vref)", gb.DP] + (gb.tap_probes() if code is None else [])
-    lines = []
-    for t in temps:
-        lines.append(f"set temp = {t}\nop\necho temp_c = {t}\n" + "".join(f"print {p}\n" for p in probes))
+def trim_taps(c):
+    """Every tap of the string at 27 C, at the nominal code (one operating point)."""
+    probes = ["v(vref)", gb.DP] + gb.tap_probes()
     body = f"""Vdd vdd 0 {c.vdd}
-{gb.trim_ties(gb.CODE_NOMINAL if code is None else code)}
+{gb.trim_ties(gb.CODE_NOMINAL)}
 {gb.dut()}
 CL vref 0 2p
 .control
 set num_threads=1
-{''.join(lines)}.endc
+set temp = {T_TRIM}
+op
+""" + "".join(f"print {p}\n" for p in probes) + """.endc
 """
-    name = "tc_trim" if code is None else "tc_sweep"
-    log = gb.simulate(name, gb.deck(f"tc: {name}", body, c), c)
-    # one block of prints per temperature, in order
-    blocks = log.split("temp_c = ")[1:]
-    if len(blocks) != len(temps):
-        raise gm.BadDataError(f"{name}: {len(blocks)} operating points printed, {len(temps)} run")
-    out = []
-    for t, blk in zip(temps, blocks):
-        if not blk.startswith(str(t)):
-            raise gm.BadDataError(f"{name}: operating points out of order at {t} C")
-        vals = gm.require(gm.read_prints(blk), probes)
-        if vals[gb.DP] < 0.03 or not 0.3 < vals["v(vref)"] < 0.5:
-            raise gm.SpecError(f"{name}: core not running at {t} C (dp {vals[gb.DP]:.4f} V, "
-                               f"vref {vals['v(vref)']:.4f} V)")
-        out.append(vals)
-    return out
+    log = gb.simulate("tc_trim", gb.deck("tc: tc_trim", body, c), c)
+    vals = gm.require(gm.read_prints(log), probes)
+    running(vals["v(vref)"], vals[gb.DP], T_TRIM, "tc_trim")
+    return [vals[p] for p in gb.tap_probes()]
+
+
+def running(vref, dp, t, what):
+    if dp < 0.03 or not 0.3 < vref < 0.5:
+        raise gm.SpecError(f"{what}: core not running at {t:g} C (dp {dp:.4f} V, vref {vref:.4f} V)")
+
+
+def sweep(c, code):
+    """Vref and dp over TEMPS at the code, from one dc sweep of temperature."""
+    body = f"""Vdd vdd 0 {c.vdd}
+{gb.trim_ties(code)}
+{gb.dut()}
+CL vref 0 2p
+.control
+set num_threads=1
+dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}
+wrdata tc_sweep.txt v(vref) {gb.DP}
+.endc
+"""
+    out = c.dir / "tc_sweep.txt"
+    if out.exists():
+        out.unlink()
+    gb.simulate("tc_sweep", gb.deck("tc: tc_sweep", body, c), c)
+    t, vref, dp = gm.read_wrdata_vectors(out, 2)
+    if t.size != len(TEMPS) or np.max(np.abs(t - np.array(TEMPS, dtype=float))) > 1e-6:
+        raise gm.BadDataError(f"tc_sweep: temperatures {list(t)} are not {TEMPS}")
+    for tt, v, d in zip(t, vref, dp):
+        running(v, d, tt, "tc_sweep")
+    return vref
 
 
 def main():
     c = gb.Corner()
-    (trim,) = sweep(c, None, [T_TRIM])
-    code = gm.best_code([trim[p] for p in gb.tap_probes()])
-    pts = sweep(c, code, TEMPS)
+    code = gm.best_code(trim_taps(c))
+    v = sweep(c, code)
     temps = gm.check_sweep(TEMPS)
-    v = np.array([p["v(vref)"] for p in pts])
     tc = gm.box_tc_ppm(temps, v)
     with open(c.dir / "tc_curve.csv", "w") as f:
         f.write(f"# tc bench, corner {c.name}, vdd {c.vdd} V, code {code} (trimmed at {T_TRIM} C)\n")
