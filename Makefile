@@ -11,7 +11,7 @@
 #               startup and noise benches at tt, slow and fast and the trim bench over the
 #               30-sample mismatch run at tt, drawn by benches/plots.py into doc/ (outside CI)
 #   make crossings  each block's shortest bench at the eight crossings of
-#               benches/crossings.toml (outside CI, about 30 minutes), into doc/crossings.md
+#               benches/crossings.toml (outside CI, about an hour on two cores), into doc/crossings.md
 #   make layout   the drawn core: build/layout/gotref_vcore.gds and doc/gotref_vcore.png,
 #               from layout/gotref_vcore.py
 
@@ -72,7 +72,7 @@ layout:
 # of signoff/gotref.toml on those benches is judged there. A failing run does not stop
 # the table: doc/crossings.md records misses and failures with the run's date and command.
 CROSSINGS_CORNERS := ss_m40_0v90_wcs,ss_125_0v90_wcs,ff_125_0v90_bcs,ff_m40_1v32_bcs,ss_m40_0v90_bcs,ss_125_0v90_bcs,ff_125_0v90_wcs,ff_m40_1v32_wcs
-CROSSINGS_BENCHES := icmr loop branch startup trim
+CROSSINGS_BENCHES := icmr loop branch startup trim tc
 CROSSINGS_CMD := signoff sim -j 2 benches/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 --out build/crossings
 crossings: all
 	rm -rf build/crossings.log

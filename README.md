@@ -44,7 +44,8 @@ simulated as their transistors. Top ports: `vdd vss trim4 trim3 trim2 trim1 trim
 ## Results
 
 Every figure below comes from one run of `make signoff` (`signoff run` on each configuration)
-on 2026-12-25 (its tables: build/signoff/gotref/spec/table.md and values.csv), with
+on 2026-12-25, 18:00 to 18:17 UTC (its tables: build/signoff/gotref/spec/table.md and
+values.csv), with
 gotref_vcore **extracted** from its layout (capacitance, parasitics "c") and the start-up,
 the output string and the trim logic as **schematic**; signoff calls such a run "on the
 schematic" since part of it is. Corners: tt (tt, 1.0 V, 27 °C), slow (ss, 0.9 V, -40 °C,
@@ -60,8 +61,8 @@ rules stand on signoff/pending with a 'tool:' reason (below).
 | function: trimmed error at each corner (trim.err_pct) | ≤ 0.75 % | 0.467 % (code 15) | 0.195 % (code 4) | 0.237 % (code 26) | met |
 | trimmed_accuracy: 30 mismatch samples, tt, every unit its own device (trim.err_pct) | ≤ 0.75 % | worst 0.463 % (sample 2, code 13; codes 11-21) | | | met |
 | untrimmed_spread (trim.vref_untrimmed_mv at code 14, stretch) | reported | mean 395.1 mV, ±3σ 365.6-424.5 mV (3σ 29.4 mV) beside the 124 mV range | | | reported |
-| tc: box method, trimmed at 27 °C (tc.tc_ppm) | ≤ 150 ppm/°C | 40.2 | 39.5 | 58.6 | met |
-| tc_stretch (tc.tc_ppm) | ≤ 80 ppm/°C | 40.2 | 39.5 | 58.6 | met (stretch) |
+| tc: box method, trimmed at 27 °C (tc.tc_ppm) | ≤ 150 ppm/°C | 40.2 | 39.5 | 58.5 | met |
+| tc_stretch (tc.tc_ppm) | ≤ 80 ppm/°C | 40.2 | 39.5 | 58.5 | met (stretch) |
 | line, 0.9 to 1.32 V (line.line_pct_per_v) | ≤ 1.5 %/V | 0.33 | 0.28 | 1.01 | met |
 | psrr at 1 kHz, 2 pF (psrr.psrr_1k_db) | ≥ 35 dB | 56.1 | 54.2 | 56.1 | met |
 | startup, 10 µs / 1 ms ramps (startup.settle_us) | ≤ 200 µs | 31.7 / 0 | 57.6 / 0 | 13.9 / 0 | met |
@@ -107,7 +108,11 @@ Metal5 2.30 µm (≥ 0.24), Metal5 past 10 µm 30.3 µm (≥ 0.6), LU.b 5.2 µm 
 Metal2, Metal3 or TopMetal2. signoff can't hold these as rows (its benches must simulate),
 so they stand on signoff/pending with a 'tool:' reason, and `make rules` holds them in CI.
 The crossings of the specification (§12), one run of `make crossings` on 2026-12-25
-(doc/crossings.md, written 14:46, same views): every row of those benches met at all eight;
+(doc/crossings.md, written 19:00, same views; the tc bench is among its benches now, since
+its temperature sweep is one dc sweep): every row of those benches met at all eight;
+tc at the passives against the transistors is 49.9 ppm/°C at ss, 0.9 V, bcs and 24.9 to
+25.1 at ff, wcs (45.2 at ff, 0.9 V, bcs; the bench sweeps its own temperatures, so two
+crossings that differ only in temperature give one figure);
 the least margins there are the amplifier loop's 58.2° (ff, -40 °C, 1.32 V, wcs), the R2
 loop's 62.4° (ss, -40 °C, 0.9 V, bcs) and the input range's 50.6 mV (ff, -40 °C, 1.32 V,
 wcs). An earlier run of the present circuit (13:11) stopped the loop bench at ss, -40 °C,

@@ -1,9 +1,9 @@
 # Gotref crossings (Gotref specification, §12)
 
 Generated file: written by benches/crossings_table.py from one run of `make crossings`; do not edit, run it again.
-Run's output last written 2026-12-25 14:46; command:
+Run's output last written 2026-12-25 19:00; command:
 
-    signoff sim -j 2 benches/crossings.toml icmr loop branch startup trim --corner ss_m40_0v90_wcs,ss_125_0v90_wcs,ff_125_0v90_bcs,ff_m40_1v32_bcs,ss_m40_0v90_bcs,ss_125_0v90_bcs,ff_125_0v90_wcs,ff_m40_1v32_wcs --samples 0 --out build/crossings
+    signoff sim -j 2 benches/crossings.toml icmr loop branch startup trim tc --corner ss_m40_0v90_wcs,ss_125_0v90_wcs,ff_125_0v90_bcs,ff_m40_1v32_bcs,ss_m40_0v90_bcs,ss_125_0v90_bcs,ff_125_0v90_wcs,ff_m40_1v32_wcs --samples 0 --out build/crossings
 
 Each block's shortest bench once at the crossings of the specification's ranges (benches/crossings.toml: ss -40 C 0.9 V, ss 125 C 0.9 V, ff 125 C 0.9 V, ff -40 C 1.32 V, each with its process's own passives and with the opposite ones), every row of signoff/gotref.toml on those benches judged there. The drawn core gotref_vcore is simulated as extracted from its layout, the start-up, output string and trim logic as schematic; signoff calls such a run "on the schematic", since part of it is.
 
@@ -13,10 +13,12 @@ Each block's shortest bench once at the crossings of the specification's ranges 
 |---|---|---|---|---|---|---|---|
 | whole circuit on transistors, trim logic included: \|Vref - 400 mV\| / 400 mV at the best code found at 27 C and 1.0 V, confirmed by a transient through the trim pins | at most 0.75 | 0.4777 | % | ss_m40_0v90_wcs temp=27 vdd=1.0 | 0.0737 | 0.4777 | met on the schematic |
 | the same at each corner's own process, supply and temperature, with the best code found there: the whole circuit does its job at every corner | at most 0.75 | 0.4483 | % | ss_m40_0v90_bcs | 0.0585 | 0.4483 | met on the schematic |
+| box method, -40 to 125 C in 5 C steps, after trim at 27 C, drawn core extracted | at most 150 | 58.53 | ppm/C | ff_m40_1v32_bcs | 24.94 | 58.53 | met on the schematic |
 | from the supply crossing 0.9 V to Vref within 1% of its final value, 2 pF load, for each supply ramp | at most 200 | 57.583 | us | ss_m40_0v90_wcs tramp=10u | 0 | 57.583 | met on the schematic |
 | the amplifier's loop, broken without moving its operating point, 2 pF on Vref | at least 55 | 58.24 | deg | ff_m40_1v32_wcs | 58.24 | 81.29 | met on the schematic |
 | the amplifier's operating input common mode lies inside its input range by this much; §3 names 0.9 V, slow, -40 C | at least 0 | 50.607 | mV | ff_m40_1v32_wcs | 50.607 | 109.65 | met on the schematic |
 | the least current of any branch from -40 to 125 C | at least 100 | 110.59 | nA | ff_m40_1v32_wcs | 110.59 | 138.92 | met on the schematic |
+| the same conditions as tc | at most 80 | 58.53 | ppm/C | ff_m40_1v32_bcs | 24.94 | 58.53 | met on the schematic (stretch) |
 | case 1: the power-up after 20 us off settles within 1 % by 200 us after 0.9 V | at most 200 | 19.156 | us | ss_m40_0v90_wcs tramp=10u | 0 | 19.156 | met on the schematic |
 | case 1: the power-up after 2 ms off settles within 1 % by 200 us after 0.9 V | at most 200 | 22.63 | us | ss_125_0v90_wcs tramp=10u | 0 | 22.63 | met on the schematic |
 | case 2: the a*I_P copy into the output string, at its own mirror port, -40 to 125 C | at least 100 | 110.83 | nA | ss_m40_0v90_wcs | 110.83 | 139.29 | met on the schematic |
@@ -46,6 +48,14 @@ trim ss_m40_0v90_bcs: tap0_mv=389.07, tap1_mv=393.64, tap2_mv=398.21, tap3_mv=40
 trim ss_125_0v90_bcs: tap0_mv=391.25, tap1_mv=395.83, tap2_mv=400.41, tap3_mv=404.98, tap4_mv=409.56, tap5_mv=414.14, tap6_mv=418.71, tap7_mv=423.29, tap8_mv=427.87, tap9_mv=432.45, tap10_mv=437.02, tap11_mv=441.6, tap12_mv=446.18, tap13_mv=450.75, tap14_mv=455.33, tap15_mv=459.91, tap16_mv=464.49, tap17_mv=469.06, tap18_mv=473.64, tap19_mv=478.22, tap20_mv=482.79, tap21_mv=487.37, tap22_mv=491.95, tap23_mv=496.53, tap24_mv=501.1, tap25_mv=505.68, tap26_mv=510.26, tap27_mv=514.83, tap28_mv=519.41, tap29_mv=523.99 and 6 more
 trim ff_125_0v90_wcs: tap0_mv=297.39, tap1_mv=300.86, tap2_mv=304.32, tap3_mv=307.79, tap4_mv=311.26, tap5_mv=314.73, tap6_mv=318.2, tap7_mv=321.67, tap8_mv=325.14, tap9_mv=328.61, tap10_mv=332.07, tap11_mv=335.54, tap12_mv=339.01, tap13_mv=342.48, tap14_mv=345.95, tap15_mv=349.42, tap16_mv=352.89, tap17_mv=356.36, tap18_mv=359.83, tap19_mv=363.3, tap20_mv=366.76, tap21_mv=370.23, tap22_mv=373.7, tap23_mv=377.17, tap24_mv=380.64, tap25_mv=384.11, tap26_mv=387.58, tap27_mv=391.05, tap28_mv=394.52, tap29_mv=397.99 and 6 more
 trim ff_m40_1v32_wcs: tap0_mv=297.67, tap1_mv=301.15, tap2_mv=304.63, tap3_mv=308.12, tap4_mv=311.6, tap5_mv=315.08, tap6_mv=318.56, tap7_mv=322.04, tap8_mv=325.53, tap9_mv=329.01, tap10_mv=332.49, tap11_mv=335.97, tap12_mv=339.45, tap13_mv=342.93, tap14_mv=346.42, tap15_mv=349.9, tap16_mv=353.38, tap17_mv=356.86, tap18_mv=360.34, tap19_mv=363.82, tap20_mv=367.3, tap21_mv=370.78, tap22_mv=374.26, tap23_mv=377.75, tap24_mv=381.23, tap25_mv=384.71, tap26_mv=388.19, tap27_mv=391.67, tap28_mv=395.15, tap29_mv=398.63 and 6 more
+tc ss_m40_0v90_wcs: code=3, vref_min_mv=395.31, vref_max_mv=397.9, t_min_c=125, t_max_c=25, tc_ppm=39.5
+tc ss_125_0v90_wcs: code=3, vref_min_mv=395.31, vref_max_mv=397.9, t_min_c=125, t_max_c=25, tc_ppm=39.5
+tc ff_125_0v90_bcs: code=26, vref_min_mv=396.65, vref_max_mv=399.62, t_min_c=-40, t_max_c=50, tc_ppm=45.22
+tc ff_m40_1v32_bcs: code=26, vref_min_mv=397.09, vref_max_mv=400.95, t_min_c=-40, t_max_c=125, tc_ppm=58.53
+tc ss_m40_0v90_bcs: code=2, vref_min_mv=398.21, vref_max_mv=401.51, t_min_c=-40, t_max_c=55, tc_ppm=49.95
+tc ss_125_0v90_bcs: code=2, vref_min_mv=398.21, vref_max_mv=401.51, t_min_c=-40, t_max_c=55, tc_ppm=49.95
+tc ff_125_0v90_wcs: code=29, vref_min_mv=397.92, vref_max_mv=399.56, t_min_c=120, t_max_c=20, tc_ppm=24.94
+tc ff_m40_1v32_wcs: code=29, vref_min_mv=398.62, vref_max_mv=400.28, t_min_c=-40, t_max_c=125, tc_ppm=25.08
 startup ss_m40_0v90_wcs tramp=10u: settle_first_us=57.583, final_first_mv=400.75, settle_short_off_us=19.156, final_short_off_mv=400.75, settle_long_off_us=21.496, final_long_off_mv=400.75, code=4, settle_us=57.583
 startup ss_m40_0v90_wcs tramp=1m: settle_first_us=0, final_first_mv=400.75, settle_short_off_us=0, final_short_off_mv=400.75, settle_long_off_us=0, final_long_off_mv=400.75, code=4, settle_us=0
 startup ss_125_0v90_wcs tramp=10u: settle_first_us=22.645, final_first_mv=399.73, settle_short_off_us=16.37, final_short_off_mv=399.73, settle_long_off_us=22.63, final_long_off_mv=399.73, code=4, settle_us=22.645
@@ -112,10 +122,12 @@ trim ff_m40_1v32_wcs passives=bcs temp=27 vdd=1.0: tap0_mv=306.25, tap1_mv=309.8
 trim ff_m40_1v32_wcs passives=wcs temp=27 vdd=1.0: tap0_mv=298.55, tap1_mv=302.04, tap2_mv=305.53, tap3_mv=309.02, tap4_mv=312.5, tap5_mv=315.99, tap6_mv=319.48, tap7_mv=322.97, tap8_mv=326.46, tap9_mv=329.94, tap10_mv=333.43, tap11_mv=336.92, tap12_mv=340.41, tap13_mv=343.9, tap14_mv=347.39, tap15_mv=350.88, tap16_mv=354.36, tap17_mv=357.85, tap18_mv=361.34, tap19_mv=364.83, tap20_mv=368.31, tap21_mv=371.8, tap22_mv=375.29, tap23_mv=378.78, tap24_mv=382.27, tap25_mv=385.76, tap26_mv=389.24, tap27_mv=392.73, tap28_mv=396.22, tap29_mv=399.71 and 6 more
 row function_tt, met on the schematic: 0.4777 % (at most 0.75) at ss_m40_0v90_wcs temp=27 vdd=1.0; 8 values from 0.0737 to 0.4777
 row function, met on the schematic: 0.4483 % (at most 0.75) at ss_m40_0v90_bcs; 8 values from 0.0585 to 0.4483
+row tc, met on the schematic: 58.53 ppm/C (at most 150) at ff_m40_1v32_bcs; 8 values from 24.94 to 58.53
 row startup, met on the schematic: 57.583 us (at most 200) at ss_m40_0v90_wcs tramp=10u; 16 values from 0 to 57.583
 row phase_margin, met on the schematic: 58.24 deg (at least 55) at ff_m40_1v32_wcs; 8 values from 58.24 to 81.29
 row amp_input_range, met on the schematic: 50.6067 mV (at least 0) at ff_m40_1v32_wcs; 8 values from 50.607 to 109.65
 row branch_current, met on the schematic: 110.586 nA (at least 100) at ff_m40_1v32_wcs; 8 values from 110.59 to 138.92
+row tc_stretch, met on the schematic: 58.53 ppm/C (at most 80) at ff_m40_1v32_bcs; 8 values from 24.94 to 58.53
 row startup_rearm_short, met on the schematic: 19.156 us (at most 200) at ss_m40_0v90_wcs tramp=10u; 16 values from 0 to 19.156
 row startup_rearm_long, met on the schematic: 22.63 us (at most 200) at ss_125_0v90_wcs tramp=10u; 16 values from 0 to 22.63
 row copy_isp, met on the schematic: 110.828 nA (at least 100) at ss_m40_0v90_wcs; 8 values from 110.83 to 139.29
@@ -180,6 +192,14 @@ Not a sign-off. Schematic of gotref_rdac, gotref_startup, sg13g2_inv_1, sg13g2_n
 | startup | ss_m40_0v90_wcs_state_zero | settle_zero_us = 121.359, final_zero_mv = 400.749, code = 4 |
 | startup | ss_m40_0v90_wcs_tramp_10u | settle_first_us = 57.583, final_first_mv = 400.749, settle_short_off_us = 19.156, final_short_off_mv = 400.749, settle_long_off_us = 21.496, final_long_off_mv = 400.749, code = 4, settle_us = 57.583 |
 | startup | ss_m40_0v90_wcs_tramp_1m | settle_first_us = 0.000, final_first_mv = 400.749, settle_short_off_us = 0.000, final_short_off_mv = 400.749, settle_long_off_us = 0.000, final_long_off_mv = 400.749, code = 4, settle_us = 0.000 |
+| tc | ff_125_0v90_bcs | code = 26, vref_min_mv = 396.648, vref_max_mv = 399.624, t_min_c = -40, t_max_c = 50, tc_ppm = 45.22 |
+| tc | ff_125_0v90_wcs | code = 29, vref_min_mv = 397.915, vref_max_mv = 399.557, t_min_c = 120, t_max_c = 20, tc_ppm = 24.94 |
+| tc | ff_m40_1v32_bcs | code = 26, vref_min_mv = 397.089, vref_max_mv = 400.948, t_min_c = -40, t_max_c = 125, tc_ppm = 58.53 |
+| tc | ff_m40_1v32_wcs | code = 29, vref_min_mv = 398.625, vref_max_mv = 400.278, t_min_c = -40, t_max_c = 125, tc_ppm = 25.08 |
+| tc | ss_125_0v90_bcs | code = 2, vref_min_mv = 398.207, vref_max_mv = 401.509, t_min_c = -40, t_max_c = 55, tc_ppm = 49.95 |
+| tc | ss_125_0v90_wcs | code = 3, vref_min_mv = 395.309, vref_max_mv = 397.897, t_min_c = 125, t_max_c = 25, tc_ppm = 39.50 |
+| tc | ss_m40_0v90_bcs | code = 2, vref_min_mv = 398.207, vref_max_mv = 401.509, t_min_c = -40, t_max_c = 55, tc_ppm = 49.95 |
+| tc | ss_m40_0v90_wcs | code = 3, vref_min_mv = 395.309, vref_max_mv = 397.897, t_min_c = 125, t_max_c = 25, tc_ppm = 39.50 |
 | trim | ff_125_0v90_bcs | code = 26, vref_untrimmed_mv = 356.305, vref_mv = 399.279, err_pct = 0.1802 |
 | trim | ff_125_0v90_bcs_passives_bcs_temp_27_vdd_1.0 | code = 26, vref_untrimmed_mv = 356.508, vref_mv = 399.582, err_pct = 0.1044 |
 | trim | ff_125_0v90_bcs_passives_wcs_temp_27_vdd_1.0 | code = 29, vref_untrimmed_mv = 347.387, vref_mv = 399.705, err_pct = 0.0737 |

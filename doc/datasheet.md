@@ -36,7 +36,7 @@ specification, §1). It is MOS-only, every device sg13_lv in weak inversion:
 | | typ (tt, 1.0 V, 27 °C) | over the three corners |
 |---|---|---|
 | Vref, trimmed | 401.9 mV (code 15) | 400.8 to 401.9 mV at each corner's own supply and temperature |
-| TC, box, -40 to 125 °C, trimmed at 27 °C | 40.2 ppm/°C | 39.5 to 58.6 ppm/°C |
+| TC, box, -40 to 125 °C, trimmed at 27 °C | 40.2 ppm/°C | 39.5 to 58.5 ppm/°C |
 | supply current at 1.0 V, 27 °C | 2.20 µA (2.20 µW) | 2.14 to 2.33 µA |
 | line, 0.9 to 1.32 V | 0.33 %/V | 0.28 to 1.01 %/V |
 | PSRR at 1 kHz, 2 pF | 56.1 dB | 54.2 to 56.1 dB |
@@ -76,7 +76,7 @@ locked corners set them. A bench whose row fixes the conditions (the power row: 
 Min and max are over tt, slow and fast (the corner in brackets) unless the row names the
 mismatch run; typ is tt. View: **X** = extracted core with the rest schematic (the whole
 macro on transistors, trim logic included); **S** = a scratch ngspice run of a bench's deck
-of the same view, not a bench of the project. Runs A to D, E to G: section 12.
+of the same view, not a bench of the project. Runs A to I: section 12.
 
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
@@ -91,8 +91,9 @@ of the same view, not a bench of the project. Runs A to D, E to G: section 12.
 | code chosen at those process and passive crossings | 27 °C, 1.0 V | 2 (ss, bcs) | 15 | 29 (ff, wcs) | | X | C, trim |
 | trim step, mean of 31 | corner's own supply and temperature | 3.596 (fast) | 4.000 | 4.478 (slow) | mV | X | C, trim |
 | trim range, tap 0 to tap 31 | as above | 307.5-419.0 (fast) | 341.9-465.9 | 382.9-521.7 (slow) | mV | X | C, trim |
-| TC, box method | -40 to 125 °C in 5 °C steps, trimmed at 27 °C | 39.5 (slow) | 40.2 | 58.6 (fast) | ppm/°C | X | B, tc |
+| TC, box method | -40 to 125 °C in 5 °C steps, trimmed at 27 °C | 39.5 (slow) | 40.2 | 58.5 (fast) | ppm/°C | X | H, tc |
 | Vref(T) span, max - min | as above | 2.59 (slow) | 2.66 | 3.86 (fast) | mV | X | B, tc |
+| TC, box method, at the crossings | ss 0.9 V and ff 0.9 / 1.32 V, each with both passive corners; trimmed at 27 °C | 24.9 (ff, 0.9 V, wcs) | | 58.5 (ff, 1.32 V, bcs: the fast corner) | ppm/°C | X | I, tc |
 | line sensitivity | 0.9 to 1.32 V, code 14 | 0.276 (slow) | 0.328 | 1.014 (fast) | %/V | X | A, line |
 | PSRR at 1 kHz | code 14, 2 pF | 54.2 (slow) | 56.1 | 56.1 (fast) | dB | X | A, psrr |
 | PSRR at 10 kHz | code 14, 2 pF | 56.4 (tt) | 56.4 | 61.4 (fast) | dB | X | A, psrr |
@@ -113,7 +114,7 @@ of the same view, not a bench of the project. Runs A to D, E to G: section 12.
 | output noise, 10 Hz to 100 kHz | as above | 362.6 (tt) | 362.6 | 366.2 (slow) | µV rms | X | A, noise |
 | model agreement: largest \|model - whole circuit\| | code 16, -40 to 125 °C in 5 °C steps, corner's supply | 0.227 (slow) | 0.230 | 0.268 (fast) | mV | model against X | H, model |
 
-Not run: TC at the process/passive crossings; the line and PSRR benches at each corner's
+Not run: the line and PSRR benches at each corner's
 best code (they run at code 14); settling after a code change; the start-up at supply
 ramps other than 10 µs and 1 ms; the trim pins' input current and capacitance.
 
@@ -350,7 +351,7 @@ weak-inversion current and gate-source voltage moves with it.
 - Each branch is sized by its worst factor over the range plus 10 % (section 6).
 - The weights of the two copies into the string (1 : 1.57 units) and the fraction of r
   (0.75) were chosen on tt, slow and fast at once, not at tt (Gotref design review, R12): 39.5 to
-  58.6 ppm/°C (run B).
+  58.5 ppm/°C (run H).
 - The curvature term r = n·V_T·ln(8·I_P/I_C) is convex and enters I_C through MN_C's
   source, as the reference paper does; without it the cold end falls 0.7 to 1.7 mV further
   (design note "The curvature copy did no useful work"). It is short of the bow, so the
@@ -428,7 +429,8 @@ All on 2026-12-25 (UTC), from the project's root, on the present circuit.
 | E | scratch: ngspice -b on run C's branch deck of each corner, with 0 V ammeters on the start-up's supply pin and sense node, then inside the start-up on the bleeder's gate, the inverter's PMOS and MR | 12:49-12:53 | supply current over temperature, the start-up's draw |
 | F | scratch: ngspice -b on run A's line deck of each corner at its own supply, with 0 and 1 nA drawn from vref | 12:50 | output resistance |
 | G | scratch: ngspice -b on the circuit part of the tt noise deck with per-device contributions (1 point a decade, 1 Hz to 1 kHz) | 11:55 | the noise's main contributors |
-| H | `make signoff` (`signoff run` on signoff/gotref.toml and signoff/gotref_vcore.toml) | 13:31-13:47 | the verdicts, the model's agreement, the trim logic's figures, the faults; every shared figure equal to runs B and C |
+| H | `make signoff` (`signoff run` on signoff/gotref.toml and signoff/gotref_vcore.toml) | 18:00-18:17 | the verdicts, the model's agreement, the trim logic's figures, the faults; every shared figure equal to runs B and C but the TC at fast, 58.53 against run B's 58.6 ppm/°C: the tc bench now takes Vref(T) from one dc sweep of temperature, not one operating point a temperature (within 1.3 µV of them at the 33 temperatures of 34 where they found the running state: a scratch comparison at ss, 0.9 V, bcs passives) |
+| I | `make crossings` (`signoff sim -j 2 benches/crossings.toml icmr loop branch startup trim tc` at the eight crossings; doc/crossings.md) | 17:56-19:00 | every row of those benches at the crossings; TC at ss 0.9 V bcs 49.9, ss 0.9 V wcs 39.5, ff 0.9 V bcs 45.2, ff 0.9 V wcs 24.9, ff 1.32 V bcs 58.5, ff 1.32 V wcs 25.1 ppm/°C |
 
 Runs A and D are the two simulation commands of `make plots`, run B is `make tc-plot`'s.
 `make plots` was then run whole (12:51-13:21): its runs gave the same values.csv as runs

@@ -20,7 +20,7 @@ schematic netlists outside signoff, named in the design notes they support.
 | R9 | PSRR can't come from loop gain alone | vg held by a vdd-referenced diode master (M7); the amplifier compensated by a shunt C1 + RZ at o1 instead of a Miller capacitor to vg, which coupled the supply into o1 (design note "PSRR lost through the Miller capacitor") | psrr bench: 56.1 dB tt, 54.2 slow, 56.1 fast | answered |
 | R10 | the PTAT pair's 1 : 8 drains leak unequally when hot | eight dummy units on dp, each an XA 4u/20u from vdd to p1 and an XB as MP2's from p1 to dp, both off with the gate at vdd: their drains sit at dp's bias as MP2's at dn's, and their inner junctions at p1's, beside MP1's (composite dummies with their own inner node on vg put that node at a drain's bias and over-balanced); the start-up's kick devices on dp have an equal always-off twin on dn; every matched group drawn unit by unit | junction leak into dp and p1 against dn, p2 and s2 at 125 °C: 15.10 / 14.97 nA tt, 21.34 / 20.68 ff 1.32 V, 12.63 / 12.69 ss 0.9 V (18.40 / 14.98 at tt with the composite dummies; PSP junction currents, scratch op); isp against its own trend at 125 °C: -0.2 / -0.2 / -0.8 % tt / ss / ff (+8.8 / +8.1 / +11.2 % with no dummy, -2.4 / -2.5 / -1.5 % with the composite ones; scratch dc sweeps); line bench fast 1.01 %/V (was 5.13); branch bench fast 138.7 nA (was 66.8) | answered |
 | R11 | the curvature correction did not work | pair swapped so its T·lnT term is convex (+3.7 to +5.8 k/q fitted to r), fed into the CTAT current as the reference paper does (MN_C's source at 3/4 of r), with a flipped-follower sink MS; R3, the vgn line and its copies removed | ablation in the design note "The curvature copy did no useful work": without the term the bow returns, the cold end 0.7-1.7 mV lower and the box 50-54 against 43-51 ppm/°C at the three corners (scratch dc sweeps, weights refitted); tc bench curves at three corners in doc/vref_tt.png (`make tc-plot`) | partly: the term works and its sign is right, but its size is short of the bow, so the curves are a bow of 2-3 mV, not an S; six attempts to enlarge it are in the design note "Vref(T) is a bow, not an S": per corner an S is reached (8.6 / 14.8 / 13.5 ppm/°C at tt / slow / fast with twice the present share of r and the amplifier's hot offset removed), but on one set of weights the threshold and passive spread of the linear TC tilts the curves (36.9 / 47.5 / 52.3), and a trim that also sets the TC (S at all three, 19.9 / 21.5 / 38.8) gives 79-97 ppm/°C at the passive crossings; scratch sweeps of the schematic |
-| R12 | balance fitted at tt only | isp : isc = 1 : 1.57 units and the fraction of r (0.75) chosen on tt, slow and fast at once (least worst-corner box TC of the tc curves at code 14; scratch dc sweeps), refitted once the pair's junctions were balanced | tc bench, extracted core: 40.2 ppm/°C tt, 39.5 slow, 58.6 fast (≤ 150; stretch 80 met at all three) | answered |
+| R12 | balance fitted at tt only | isp : isc = 1 : 1.57 units and the fraction of r (0.75) chosen on tt, slow and fast at once (least worst-corner box TC of the tc curves at code 14; scratch dc sweeps), refitted once the pair's junctions were balanced | tc bench, extracted core (`make signoff`, 18:00 UTC): 40.2 ppm/°C tt, 39.5 slow, 58.5 fast (≤ 150; stretch 80 met at all three) | answered |
 | R13 | trim range does not cover process plus passives | the spread is the threshold's (longer MN_C narrows it by 15 % and costs TC at the corners); 400 mV moved to code 14, where the crossings' codes are centred | trim bench at 27 °C, 1.0 V: code 2 (ss, bcs; tap 14 at 456.6 mV), 3 (ss, wcs; 447.5), 26 (ff, bcs; 356.5), 29 (ff, wcs; 347.4), against 397.9 mV at tt: rows met; untrimmed 3σ of the mismatch run 29.4 mV; design note "The untrimmed Vref moves too far with process" with three attempts | rows met at their ends; the plan's budget (process and passives ≤ 22 mV) not met: +59/-51 mV |
 | R14 | zero-current state stable once the supply is up | a bleeder MB (0.15u/480u NMOS, gate at vdd) empties the sense node whenever the sense copy is absent; the kick also pulls dp down (MDA, MDB) so that the amplifier takes over, and CS 40 x 40 µm makes the kick outlast o1's charge | startup bench zero state: 87.2 µs tt, 121.4 slow, 27.8 fast; ramps 31.7 / 57.6 / 13.9 µs (10 µs), 0 (1 ms); bleeder 18-69 nA once up (single-device operating points); design note "The start-up did not fire from the zero state" | answered |
 | R15 | the startup bench couldn't fail for a dead start-up | the zero state is a case of the startup bench and a row (startup_zero) | the planted fault startup_pulldown_open (MS's drain left unconnected) is caught by startup_zero: 600 µs, the record's length, at tt and slow; a zero state that never starts now gives that failing figure instead of stopping the bench | answered |

@@ -124,5 +124,13 @@ common mode with RLP, RLN 2200 um alone (dp 76.7 to 136.0 mV at slow, -40 C) wid
 input-range margin there (lower edge 78.7 to 137.9 mV, upper 228.8 to 169.7 mV; one scratch
 operating point, the icmr bench's formulas) and moves the tc-bench-like sweep from
 43.6 / 42.4 / 49.0 to 45.4 / 40.2 / 40.3 ppm/C (tt / slow / fast, code chosen at 27 C).
-It stays a candidate for the next drawing of the core: it adds 1920 um of rppd to a core
-that already fills 179 of its 200 um, and it does not give the S.
+Drawn and run (RLP, RLN 2200 um in the cell and the layout script, 182.2 x 178.9 um, DRC
+clean, LVS match; `signoff sim` of every bench at tt, slow and fast on the extracted core,
+2026-12-25): tc 37.5 to 44.2 ppm/C (fast 44.2, against 58.5 today), line at fast 0.60 %/V
+(1.01 today), input-range margin 137.8 mV at slow, but the amplifier loop's margin fell to
+38.8 deg at tt, 38.1 at slow and 53.6 at fast, under the 55 deg row: the larger loads raise
+the loop gain by about 5 dB (42.6 dB at slow) and move the pole at dp, dn down. From the
+shunt capacitor's history (design note "PSRR lost through the Miller capacitor": 48 to 64 um
+gave 10.6 deg), C1 would have to grow to about 100 x 100 um, more than the core has room
+for. Not adopted; and it does not give the S either (fast loses its hot upturn and becomes
+a bow).
