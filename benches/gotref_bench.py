@@ -14,6 +14,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 import gotref_meas as gm
 
 ROOT = Path.cwd()
@@ -222,6 +224,35 @@ def trim_ties(code, supply="vdd", r="10k"):
 def dut(vref="vref"):
     """The whole macro, ports in order vdd vss trim4..trim0 vref."""
     return f"xdut vdd 0 trim4 trim3 trim2 trim1 trim0 {vref} gotref"
+
+
+def vref_over_temperature(c, code, temps, name, title):
+    """Vref (V) of the whole macro at code over temps (evenly spaced, C), 2 pF on vref, from
+    one dc sweep of temperature: each point starts from the one before, so the sweep stays
+    on the running state once its first point has found it. Every point must show the core
+    running (dp above 30 mV, Vref between 0.3 and 0.5 V), else SpecError."""
+    gm.check_sweep(temps, start=temps[0], stop=temps[-1], step=temps[1] - temps[0])
+    body = f"""Vdd vdd 0 {c.vdd}
+{trim_ties(code)}
+{dut()}
+CL vref 0 2p
+.control
+set num_threads=1
+dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}
+wrdata {name}.txt v(vref) {DP}
+.endc
+"""
+    out = c.dir / f"{name}.txt"
+    if out.exists():
+        out.unlink()
+    simulate(name, deck(title, body, c), c)
+    t, vref, dp = gm.read_wrdata_vectors(out, 2)
+    if t.size != len(temps) or np.max(np.abs(t - np.asarray(temps, dtype=float))) > 1e-6:
+        raise gm.BadDataError(f"{name}: temperatures {list(t)} are not {list(temps)}")
+    for x, v, d in zip(t, vref, dp):
+        if d < 0.03 or not 0.3 < v < 0.5:
+            raise gm.SpecError(f"{name}: core not running at {x:g} C (dp {d:.4f} V, vref {v:.4f} V)")
+    return vref
 
 
 def tap_probes():

@@ -529,24 +529,8 @@ wrdata model_string.txt {' '.join(probes.values())}
 
 def whole_circuit(c):
     """vref (V) of the whole circuit at code 16 over TEMPS, dc temperature sweep."""
-    body = f"""Vdd vdd 0 {c.vdd}
-{gb.trim_ties(CODE_MID)}
-{gb.dut()}
-CL vref 0 2p
-.control
-set num_threads=1
-dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}
-wrdata model_whole.txt v(vref) {gb.DP}
-.endc
-"""
-    gb.simulate("model_whole", gb.deck("model: the whole circuit at code 16", body, c), c)
-    t, vref, dp = gm.read_wrdata_vectors(c.dir / "model_whole.txt", 2)
-    gm.check_sweep(t)
-    for x, v, d in zip(t, vref, dp):
-        if d < DP_MIN or not 0.3 < v < 0.5:
-            raise gm.SpecError(f"whole circuit: core not running at {x:g} C "
-                               f"(dp {d:.4f} V, vref {v:.4f} V)")
-    return vref
+    return gb.vref_over_temperature(c, CODE_MID, TEMPS, "model_whole",
+                                    "model: the whole circuit at code 16")
 
 
 def run_model(c, params_path, code=CODE_MID, vdd=None):

@@ -47,34 +47,10 @@ def running(vref, dp, t, what):
         raise gm.SpecError(f"{what}: core not running at {t:g} C (dp {dp:.4f} V, vref {vref:.4f} V)")
 
 
-def sweep(c, code):
-    """Vref and dp over TEMPS at the code, from one dc sweep of temperature."""
-    body = f"""Vdd vdd 0 {c.vdd}
-{gb.trim_ties(code)}
-{gb.dut()}
-CL vref 0 2p
-.control
-set num_threads=1
-dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}
-wrdata tc_sweep.txt v(vref) {gb.DP}
-.endc
-"""
-    out = c.dir / "tc_sweep.txt"
-    if out.exists():
-        out.unlink()
-    gb.simulate("tc_sweep", gb.deck("tc: tc_sweep", body, c), c)
-    t, vref, dp = gm.read_wrdata_vectors(out, 2)
-    if t.size != len(TEMPS) or np.max(np.abs(t - np.array(TEMPS, dtype=float))) > 1e-6:
-        raise gm.BadDataError(f"tc_sweep: temperatures {list(t)} are not {TEMPS}")
-    for tt, v, d in zip(t, vref, dp):
-        running(v, d, tt, "tc_sweep")
-    return vref
-
-
 def main():
     c = gb.Corner()
     code = gm.best_code(trim_taps(c))
-    v = sweep(c, code)
+    v = gb.vref_over_temperature(c, code, TEMPS, "tc_sweep", "tc: tc_sweep")
     temps = gm.check_sweep(TEMPS)
     tc = gm.box_tc_ppm(temps, v)
     with open(c.dir / "tc_curve.csv", "w") as f:

@@ -166,3 +166,57 @@ def test_plain_decks_join_every_port():
                 assert len(words) - 2 == n, f"{path.name}: {len(words) - 2} nets for {n} ports"
                 found += 1
     assert found >= 3
+
+
+# --- Vref over temperature from one dc sweep (tc and model benches) ---
+
+class _Corner:
+    def __init__(self, d):
+        self.dir, self.vdd, self.header, self.netlist = d, 1.0, d / "h.spice", d / "n.spice"
+
+    def gives_vcore(self):
+        return False
+
+
+def _fake_sweep(monkeypatch, rows):
+    """simulate() stand-in: writes rows (temp, vref, dp) as ngspice's wrdata would."""
+    seen = {}
+
+    def simulate(name, text, corner):
+        seen["text"] = text
+        if rows is not None:
+            (corner.dir / f"{name}.txt").write_text(
+                "".join(f" {t:.8e}  {v:.8e}  {t:.8e}  {d:.8e}\n" for t, v, d in rows))
+        return ""
+    monkeypatch.setattr(gb, "simulate", simulate)
+    return seen
+
+
+def test_vref_over_temperature_known_answer(tmp_path, monkeypatch):
+    temps = [-40, -35, -30]
+    seen = _fake_sweep(monkeypatch, [(-40, 0.401, 0.08), (-35, 0.402, 0.08), (-30, 0.399, 0.09)])
+    v = gb.vref_over_temperature(_Corner(tmp_path), 14, temps, "sw", "title")
+    assert list(v) == [0.401, 0.402, 0.399]
+    assert "dc temp -40 -30 5" in seen["text"] and "wrdata sw.txt v(vref)" in seen["text"]
+
+
+@pytest.mark.parametrize("rows, err", [
+    ([(-40, 0.401, 0.08), (-35, 0.212, 0.0027), (-30, 0.399, 0.09)], gm.SpecError),   # dead point
+    ([(-40, 0.401, 0.08), (-35, 0.55, 0.09), (-30, 0.399, 0.09)], gm.SpecError),      # vref out of range
+    ([(-40, 0.401, 0.08), (-30, 0.402, 0.08), (-35, 0.399, 0.09)], gm.BadDataError),  # wrong order
+    ([(-40, 0.401, 0.08), (-35, 0.402, 0.08)], gm.BadDataError),                      # a point short
+    (None, gm.BadDataError),                                                          # no file written
+])
+def test_vref_over_temperature_bad_runs_fail(tmp_path, monkeypatch, rows, err):
+    _fake_sweep(monkeypatch, rows)
+    with pytest.raises(err):
+        gb.vref_over_temperature(_Corner(tmp_path), 14, [-40, -35, -30], "sw", "title")
+
+
+def test_vref_over_temperature_stale_file_not_read(tmp_path, monkeypatch):
+    # a file left by an earlier run is removed before the simulation, so a run that
+    # writes nothing fails instead of reading old numbers
+    (tmp_path / "sw.txt").write_text(" -4e1 0.4 -4e1 0.08\n -3.5e1 0.4 -3.5e1 0.08\n -3e1 0.4 -3e1 0.08\n")
+    _fake_sweep(monkeypatch, None)
+    with pytest.raises(gm.BadDataError):
+        gb.vref_over_temperature(_Corner(tmp_path), 14, [-40, -35, -30], "sw", "title")
