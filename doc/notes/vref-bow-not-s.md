@@ -132,5 +132,15 @@ clean, LVS match; `signoff sim` of every bench at tt, slow and fast on the extra
 the loop gain by about 5 dB (42.6 dB at slow) and move the pole at dp, dn down. From the
 shunt capacitor's history (design note "PSRR lost through the Miller capacitor": 48 to 64 um
 gave 10.6 deg), C1 would have to grow to about 100 x 100 um, more than the core has room
-for. Not adopted; and it does not give the S either (fast loses its hot upturn and becomes
-a bow).
+for. Not adopted as it stood; and it does not give the S either (fast loses its hot upturn and
+becomes a bow). With RZ 300 um instead of 600 um as well (less of the loop's gain left above
+the shunt's zero: the crossing fell from 469 to 267 kHz at slow; on the schematic 1200 um
+gave 9 to 25 deg and 2400 um -27 deg, unstable), the same extracted benches met every
+row they hold, 2026-12-25: amplifier loop 62.0 / 64.1 / 67.9 deg (tt / slow / fast), tc
+42.2 / 37.5 / 44.2 ppm/C, line at fast 0.60 %/V, PSRR at 1 kHz at least 55.05 dB, start-up
+39.8 us at worst, from the zero state 107.1 us at worst, input-range margin 137.8 mV at
+slow; DRC clean, LVS match. That pair of changes is the next candidate for the drawn core; it
+was not adopted in this round because every record of the circuit (the signoff run, the
+crossings, the datasheet's curves and scratch runs) would have to be made again, and the
+model bench was not run on it (the trim, branch and power benches ran with the loads alone, RZ
+unchanged: every row they hold met, branch 110.7 nA, power 2.20 uW).
