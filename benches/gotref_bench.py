@@ -250,9 +250,15 @@ wrdata {name}.txt v(vref) {DP}
     if t.size != len(temps) or np.max(np.abs(t - np.asarray(temps, dtype=float))) > 1e-6:
         raise gm.BadDataError(f"{name}: temperatures {list(t)} are not {list(temps)}")
     for x, v, d in zip(t, vref, dp):
-        if d < 0.03 or not 0.3 < v < 0.5:
-            raise gm.SpecError(f"{name}: core not running at {x:g} C (dp {d:.4f} V, vref {v:.4f} V)")
+        require_running(v, d, x, name)
     return vref
+
+
+def require_running(vref, dp, temp_c, what):
+    """SpecError unless the core runs: dp above 30 mV and Vref between 0.3 and 0.5 V."""
+    if dp < 0.03 or not 0.3 < vref < 0.5:
+        raise gm.SpecError(f"{what}: core not running at {temp_c:g} C "
+                           f"(dp {dp:.4f} V, vref {vref:.4f} V)")
 
 
 def tap_probes():

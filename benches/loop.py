@@ -69,7 +69,7 @@ def core(loop):
     driver, load = BREAKS[loop]
     nets = loop_nets(loop)
     net_of_driver = nets[driver]
-    ports = " ".join(nets[p] for p, _ in gb.macro_nets())
+    ports = " ".join(nets.values())          # in port order (loop_nets keeps it)
     taps = " ".join(f"tap{k}" for k in range(gb.N_TAPS))
     return f"""xvcore {ports} gotref_vcore
 xstartup vdd 0 {nets['vg']} isense {nets['dp']} {nets['dn']} gotref_startup
@@ -105,7 +105,7 @@ print {' '.join('s_' + n for n in nets)}
 
 
 def run(c, loop, seeds=None):
-    drv = dict(gb.macro_nets())[BREAKS[loop][0]]
+    drv = loop_nets(loop)[BREAKS[loop][0]]
     body = f"""Vdd vdd 0 {c.vdd}
 {core(loop)}
 {nodeset_lines(seeds) if seeds else ""}

@@ -38,13 +38,8 @@ op
 """
     log = gb.simulate("tc_trim", gb.deck("tc: tc_trim", body, c), c)
     vals = gm.require(gm.read_prints(log), probes)
-    running(vals["v(vref)"], vals[gb.DP], T_TRIM, "tc_trim")
+    gb.require_running(vals["v(vref)"], vals[gb.DP], T_TRIM, "tc_trim")
     return [vals[p] for p in gb.tap_probes()]
-
-
-def running(vref, dp, t, what):
-    if dp < 0.03 or not 0.3 < vref < 0.5:
-        raise gm.SpecError(f"{what}: core not running at {t:g} C (dp {dp:.4f} V, vref {vref:.4f} V)")
 
 
 def main():

@@ -220,3 +220,13 @@ def test_vref_over_temperature_stale_file_not_read(tmp_path, monkeypatch):
     _fake_sweep(monkeypatch, None)
     with pytest.raises(gm.BadDataError):
         gb.vref_over_temperature(_Corner(tmp_path), 14, [-40, -35, -30], "sw", "title")
+
+
+@pytest.mark.parametrize("vref, dp", [(0.4, 0.0027), (0.212, 0.08), (0.55, 0.08)])
+def test_require_running_fails_a_dead_or_wild_point(vref, dp):
+    with pytest.raises(gm.SpecError):
+        gb.require_running(vref, dp, 15, "x")
+
+
+def test_require_running_passes_a_running_point():
+    gb.require_running(0.4, 0.08, 15, "x")
