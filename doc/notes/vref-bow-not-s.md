@@ -116,13 +116,13 @@ at ff, -40 C, -1.7 mV at ff, 125 C (scratch sweep), because M3, M4 and the input
 at 4 to 5 V_T of V_DS there (n1 0.157 V, ib - n1 0.175 V at ff, 125 C, 1.32 V). Raising
 the input common mode (RLP, RLN 2200 um) and M3, M4, M6 to 1u/16u cut it to -0.40 mV, but
 the box moved by less than 2 ppm/C (44 / 37 / 44 against 46 / 45 / 45): it is left as it
-is, since it would redraw the amplifier and add 1900 um of resistor to the core. Second pass:
-the offset comes from the first stage's low drain voltages, not from a leak of one device:
+is, since it would redraw the amplifier and add 1900 um of resistor to the core. Second pass
+(scratch dc sweeps and operating points of the schematic): the offset comes from the first stage's low drain voltages, not from a leak of one device:
 M3, M4 and M6 at 4u/4u instead of 2u/8u (lower V_GS(M3), so more V_SD on the input pair but
 less V_DS on M3, M4) made it worse, -8.8 mV at ff, 120 C (8u/2u: -60 mV). Raising the input
 common mode with RLP, RLN 2200 um alone (dp 76.7 to 136.0 mV at slow, -40 C) widens the
 input-range margin there (lower edge 78.7 to 137.9 mV, upper 228.8 to 169.7 mV; one scratch
-operating point, the icmr bench's formulas) and moves the tc-bench-like sweep from
+operating point of the schematic, the icmr bench's formulas) and moves the schematic's tc-bench-like sweep from
 43.6 / 42.4 / 49.0 to 45.4 / 40.2 / 40.3 ppm/C (tt / slow / fast, code chosen at 27 C).
 Drawn and run (RLP, RLN 2200 um in the cell and the layout script, 182.2 x 178.9 um, DRC
 clean, LVS match; `signoff sim` of every bench at tt, slow and fast on the extracted core,
