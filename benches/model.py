@@ -508,7 +508,9 @@ def whole_circuit(c):
 
 
 def run_model(c, params_path, code=CODE_MID, vdd=None):
-    """The model in Icarus over TEMPS at code and vdd (the corner's supply); vref (V)."""
+    """The model in Icarus over TEMPS at code and vdd (the corner's supply); vref (V). With
+    params_path None the model runs on its built-in parameters, as a chip's simulation
+    that passes no file."""
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     if not iverilog or not vvp:
         raise gm.SimError("iverilog or vvp not found on PATH")
@@ -524,9 +526,10 @@ def run_model(c, params_path, code=CODE_MID, vdd=None):
     if comp.returncode != 0 or log.strip():
         raise gm.SimError(f"iverilog exit status {comp.returncode} or messages, see model_iverilog.log")
     vdd = c.vdd if vdd is None else vdd
-    run = subprocess.run([vvp, "-n", str(out), f"+gotref_params={params_path}", f"+code={code}",
-                          f"+vdd={vdd:.9g}"], cwd=c.dir, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    params = [] if params_path is None else [f"+gotref_params={params_path}"]
+    run = subprocess.run([vvp, "-n", str(out)] + params + [f"+code={code}", f"+vdd={vdd:.9g}"],
+                         cwd=c.dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                         stdin=subprocess.DEVNULL)
     text = run.stdout.decode(errors="replace")
     (c.dir / "model_vvp.log").write_text(text)
     if run.returncode != 0 or any(x.lstrip().startswith(("FATAL", "ERROR", "WARNING"))
@@ -545,18 +548,26 @@ def main():
     params_path = c.dir / PARAMS_FILE
     write_params(params_path, params, note)
     model_v = run_model(c, params_path)
+    builtin_v = run_model(c, None)
     circuit_v = whole_circuit(c)
     err, t, vm, vc = worst_point(TEMPS, model_v, circuit_v)
+    err_b, t_b, vm_b, _ = worst_point(TEMPS, builtin_v, circuit_v)
+    drift, *_ = worst_point(TEMPS, builtin_v, model_v)
     with open(c.dir / "model_curve.csv", "w") as f:
         f.write(f"# model bench, corner {c.name}, vdd {c.vdd:g} V, code {CODE_MID}\n")
-        f.write("temp_c,vref_model_v,vref_circuit_v\n")
-        for x, a, b in zip(TEMPS, model_v, circuit_v):
-            f.write(f"{x:g},{a:.7f},{b:.7f}\n")
+        f.write("temp_c,vref_model_v,vref_circuit_v,vref_builtin_v\n")
+        for x, a, b, d in zip(TEMPS, model_v, circuit_v, builtin_v):
+            f.write(f"{x:g},{a:.7f},{b:.7f},{d:.7f}\n")
     print(f"vref_model_mv = {vm:.4f}")
     print(f"vref_circuit_mv = {vc:.4f}")
     print(f"worst_temp_c = {t:g}")
     print(f"vdd_min_v = {vdd_min:.3f}")
     print(f"err_mv = {err:.4f}")
+    # the model as shipped: its built-in values (the typical corner's) with no file
+    print(f"builtin_vref_mv = {vm_b:.4f}")
+    print(f"builtin_worst_temp_c = {t_b:g}")
+    print(f"builtin_err_mv = {err_b:.4f}")
+    print(f"builtin_drift_mv = {drift:.4f}")
 
 
 if __name__ == "__main__":
