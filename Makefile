@@ -4,7 +4,7 @@
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all sim test pytest signoff rules pending tc-plot plots crossings layout clean
+.PHONY: all sim test pytest signoff rules pending tc-plot plots crossings layout model-defaults clean
 all: netlists logic
 
 include mk/xschem.mk
@@ -43,6 +43,13 @@ plots: tc-plot
 	$(PLOTS_CURVES_CMD)
 	$(PLOTS_MISMATCH_CMD)
 	$(PYTHON) benches/plots.py build/plots/curves build/plots/mismatch doc
+
+# the model's built-in parameters: the model bench's file at tt, written into the model
+# (the sim's rows on the built-in values may still miss; the file must be there)
+model-defaults: all layout
+	rm -rf build/model-defaults
+	-signoff sim signoff/gotref.toml model --corner tt --samples 0 --out build/model-defaults
+	$(PYTHON) model/defaults.py build/model-defaults/spec/model/tt/gotref_model.params
 
 # the kit's pcells load from the kit; the macro places the routed trim block
 LAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r

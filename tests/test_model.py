@@ -15,7 +15,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import defaults  # noqa: E402
 import gotref_meas as gm  # noqa: E402
 import model  # noqa: E402
 
@@ -399,12 +401,15 @@ def test_model_matches_equations(sweep_vvp):
         assert v == pytest.approx(want, rel=1e-9), (code, vdd)
 
 
-def test_model_defaults_are_tt(sweep_vvp):
-    rc1, with_file = sweep(sweep_vvp, f"+gotref_params={CASES / 'tt.params'}", "+code=16", "+vdd=1.0")
-    rc2, defaults = sweep(sweep_vvp, "+code=16", "+vdd=1.0")
-    assert rc1 == rc2 == 0
-    assert model.read_model_points(defaults, model.TEMPS) == pytest.approx(
-        model.read_model_points(with_file, model.TEMPS), rel=1e-12)
+def test_run_model_builtin(tmp_path):
+    # no file: the model's built-in values, those of its marked block (model/defaults.py)
+    icarus()
+    path = tmp_path / "block.params"
+    model.write_params(path, defaults.written((ROOT / "model" / "gotref_model.sv").read_text()), "")
+    c = SimpleNamespace(dir=tmp_path, vdd=1.0)
+    builtin = model.run_model(c, None)
+    assert builtin == pytest.approx(model.run_model(c, path), rel=1e-12)
+    assert builtin != pytest.approx(model.run_model(c, CASES / "hand.params"), rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["bad_missing.params", "bad_unknown.params", "bad_twice.params",
