@@ -96,7 +96,7 @@ the standard cells are not extracted. Corners: tt (tt, 1.0 V, 27 °C), slow (ss,
 
 | configuration | what it holds | verdict |
 |---|---|---|
-| signoff/gotref.toml | the specification's rows and ours on the whole circuit, its three planted faults | **SIGNOFF OPEN**: every row of the specification met; of our rows only startup_once_up unmet (on signoff/pending) |
+| signoff/gotref.toml | the specification's rows and ours on the whole circuit, its four planted faults | **SIGNOFF OPEN**: every row of the specification met; of our rows only startup_once_up unmet (on signoff/pending) |
 | signoff/gotref_macro.toml | the macro drawn whole: DRC, LVS against spice/gotref.spice with the routed trim netlist, LEF, extraction; trimmed Vref on the extracted macro; area; a planted crossed tap pair | **SIGNOFF OPEN**: all met; the six rows of our own layout rules stand on signoff/pending with a 'tool:' reason, held by `make rules` (below) |
 | signoff/gotref_vcore.toml | the drawn core: DRC, LVS, extraction, its least branch feed, area, its planted fault | **SIGNOFF PASS** |
 | signoff/gotref_startup.toml | the drawn start-up: DRC, LVS, extraction, its sense node's load once up | **SIGNOFF PASS** |
@@ -138,6 +138,12 @@ The project's own rows (signoff/gotref.toml), same run:
 | untrimmed_spread_process: the same samples before trim, code 14 (stretch) | reported | | mean 443.3 mV, ±3σ 423.9-462.8 (3σ 19.4) | mean 355.0 mV, ±3σ 337.4-372.6 (3σ 17.6) | reported |
 | psrr_wideband: least PSRR from 1 kHz to 1 MHz, 2 pF (design review R21) | ≥ 30 dB | 34.2 | 34.9 | 34.3 | met |
 | startup_once_up: the start-up's supply pin plus its sense copy once up, -40 to 125 °C (design review R17) | ≤ 20 nA | 50.4 | 29.3 | 161.5 | **unmet**, on signoff/pending after three recorded attempts |
+| model_builtin: the model with its built-in values and no parameter file against the whole circuit, -40 to 125 °C, code 16, 1.0 V (model.builtin_err_mv) | ≤ 1 mV | 0.260 | | | met |
+| model_builtin_current: the built-in values against a fresh run of the model bench at tt, the same sweep (model.builtin_drift_mv) | ≤ 0.01 mV | 0 | | | met |
+
+The two model_builtin rows came after that run: their figures are from `signoff sim
+signoff/gotref.toml model --corner tt,slow,fast` (2026-12-26 15:47 UTC, the same views),
+which gave model_agreement as above.
 
 The drawn blocks, each on its own (same run):
 
@@ -162,8 +168,10 @@ mV (code 31) and 468.6 mV (code 0); the ss band's top keeps 5.8 mV of that, the 
 foot falls 1.9 mV short of it, so a 3σ sample at ff would not trim in; moving the string's
 scale to cover it would push the ss/bcs crossing to code 1 (design review R13's row).
 
-The five planted faults (Gotref specification, §11; patches in tests/faults/, each planted
-by signoff in a copy of the project), same run, each caught:
+The six planted faults (Gotref specification, §11; patches in tests/faults/, each planted
+by signoff in a copy of the project), same run, each caught (model_builtin_hand_edit came
+after it: its figure is from the model bench at tt with the patch applied to the work
+tree, `signoff sim`, 2026-12-26 15:46):
 
 | fault | the slip | caught by |
 |---|---|---|
@@ -172,6 +180,7 @@ by signoff in a copy of the project), same run, each caught:
 | trim_off_by_one | the decoder selects tap k+1 for code k (rtl/gotref_trim.sv) | logic_bench: 96 failures (RTL, Yosys's netlist and the routed netlist) |
 | layout_mp2_drain_on_dp | the core's layout script draws one of MP2's eight units with its drain on dp (layout/gotref_vcore.py) | LVS of gotref_vcore (signoff/gotref_vcore.toml) |
 | macro_taps_crossed | the macro's layout script joins the trim block's tap9 to the string's tap10 switch and tap10 to tap9 (layout/gotref.py) | LVS of the macro (signoff/gotref_macro.toml) |
+| model_builtin_hand_edit | one of the model's built-in values edited by hand: vdd_par 0.9 V where the bench's file at tt says 1.0 V (model/gotref_model.sv) | model_builtin_current: 0.066 mV at tt (limit 0.01 mV; model_builtin alone, 0.304 mV, would pass it) |
 
 The specification's rules of our own (§13), measured on the macro's GDS by
 layout/wide_spacing.py and judged by `make rules` (same run): space beside wide Metal1 0.85
@@ -259,7 +268,11 @@ resistor's TC, the supply slope, and valid below the supply where the core runs.
 model bench (benches/model.py) takes its parameters at each corner from block simulations
 of that corner (the core with its copies into fixed voltages, and the string alone, each
 at five temperatures), never from the whole circuit's curve, then compares it with the
-whole circuit at code 16 from -40 to 125 °C (model_agreement above).
+whole circuit at code 16 from -40 to 125 °C (model_agreement above). Without a parameter
+file the model takes its built-in values, the typical corner's: the bench's file at tt,
+written into a marked block of the model by model/defaults.py (`make model-defaults`), so
+that a chip's simulation at typical that passes no file gets the model_builtin row's
+agreement; model_builtin_current fails once the block and a fresh run of the bench differ.
 
 The datasheet is doc/datasheet.md, with its curves drawn by `make plots` on the macro as
 drawn (2026-12-26, 06:14 to 06:27 UTC): Vref(T), line, PSRR, start-up, trim over mismatch and
@@ -279,6 +292,8 @@ noise; the few figures of scratch runs on an earlier circuit are marked there.
                  # mismatch run's trim), outside CI, into doc/*.png
     make crossings # each block's shortest bench at the eight crossings of the
                  # specification (§12), outside CI, into doc/crossings.md
+    make model-defaults # the model bench at tt, then its file written into the
+                 # model's built-in values (model/defaults.py)
 
 `make` alone builds the netlists of the leaf cells (xschem) and of the trim logic
 (Yosys, the stock flow once into build/logic/flow, then flow/spice_pins.py on its routed
@@ -298,7 +313,8 @@ Netgen.
 xschem/ leaf cells; spice/ the levels above; layout/ the drawing scripts (draw.py, the
 kit's PCells and plain shapes for all of them; gotref_vcore.py, gotref_startup.py,
 gotref_rdac.py, one a block; gotref.py, the macro; gotref.lef, the macro's abstract,
-generated by gotref.py) and the rule-measuring script; model/ the real-number model; rtl/
+generated by gotref.py) and the rule-measuring script; model/ the real-number model and
+the script that writes its built-in values (defaults.py); rtl/
 and flow/ the trim logic, its synthesis and its run of the stock OpenROAD flow; mk/ the
 Makefile's parts; benches/ the benches (plain ngspice decks, and Python command benches
 for trim, tc, startup, loop, model, logic and flow; benches/crossings.toml the crossings'

@@ -7,7 +7,8 @@ start-up and the output string simulated as extracted from their layouts (capaci
 and the trim logic as the transistors of its routed netlist (its wiring not extracted;
 signoff's table calls such a run "on the schematic", since the standard cells are not
 extracted); from run N (`make plots`: the curves, the noise, PSRR at 10 kHz) and run O
-(`make crossings`), on the same views. Figures that those runs do not give (the supply
+(`make crossings`), on the same views, and from runs P and Q (the model bench) for the
+model's built-in values. Figures that those runs do not give (the supply
 current over temperature, the output resistance, the noise's contributors and the
 start-up's split between gate current and channel) were not made again: they are from
 scratch runs of a previous circuit (runs A to L, before the blocks were drawn) and are
@@ -127,6 +128,7 @@ of the previous circuit. Runs: section 12 (A to L of earlier circuits, marked **
 | output noise, 0.1 to 10 Hz | as above | 87.0 (fast) | 92.9 | 103.9 (slow) | µV rms | X | N, noise |
 | output noise, 10 Hz to 100 kHz | as above | 189.9 (slow) | 190.1 | 197.8 (fast) | µV rms | X | N, noise |
 | model agreement: largest \|model - whole circuit\| | code 16, -40 to 125 °C in 5 °C steps, corner's supply | 0.214 (slow) | 0.260 | 0.398 (fast) | mV | model against X | M, model |
+| the same, the model with its built-in values (no parameter file) | as above, tt process; 0.9, 1.0 and 1.32 V | | 0.260 (1.0 V); 0.299 (0.9 V), 0.314 (1.32 V) | | mV | model against X | P, Q, model |
 
 Not run: the line and PSRR benches at each corner's
 best code (they run at code 14); settling after a code change; the start-up at supply
@@ -468,15 +470,22 @@ edges and confirms the selected tap within 1 mV: at slow (ss, 0.9 V, -40 °C) co
 **The model.** model/gotref_model.sv (module gotref_model: trim[4:0], real vdd, real
 temp_c in, real vref and a valid flag out) gives Vref against temperature, supply and trim
 code for the chip's simulations (Gotref specification, §5), in Icarus Verilog
-(iverilog -g2012). Its parameters come from block simulations at a corner (the model
-bench writes them to a file, read with +gotref_params=FILE; without it the model takes
-the typical corner's); its agreement with the whole circuit on the drawn blocks at code
-16, -40 to 125 °C in 5 °C steps at the corner's supply (run M, model bench): 0.26 mV at
-tt, 0.21 mV at slow and 0.40 mV at fast, at most. valid falls below the supply where the
-core runs (0.69 V at tt and fast, 0.75 V at slow, from the block simulations) and when no
-single tap is on; vref is then 0. The model covers DC: Vref's value, not its start-up,
-settling, PSRR against frequency, noise, loading or mismatch, which are shown here on
-transistors only; outside -40 to 125 °C and 0.9 to 1.32 V it extrapolates.
+(iverilog -g2012). Its parameters come from block simulations at a corner: the model
+bench writes them to a file, read with +gotref_params=FILE. Without a file the model
+takes its built-in values, the bench's file at tt written into the model by
+model/defaults.py (`make model-defaults`); the row model_builtin_current fails once they
+and a fresh run of the bench at tt differ by more than 0.01 mV of Vref. Its agreement
+with the whole circuit on the drawn blocks at code 16, -40 to 125 °C in 5 °C steps (model
+bench): with the corner's file at the corner's supply, 0.26 mV at tt, 0.21 mV at slow and
+0.40 mV at fast, at most (run M; run P gave the same); with the built-in values and no
+file, 0.26 mV at tt and 1.0 V (run P), 0.30 mV at 0.9 V and 0.31 mV at 1.32 V at the
+typical process (run Q). The built-in values are the typical corner's only: against the
+slow and fast circuits they are 49.9 and 42.2 mV off (run P), so a simulation at those
+corners passes the corner's file. valid falls below the supply where the core runs (0.68
+V at tt, 0.74 V at slow, 0.65 V at fast, from the block simulations of run P) and when
+no single tap is on; vref is then 0. The model covers DC: Vref's value, not its
+start-up, settling, PSRR against frequency, noise, loading or mismatch, which are shown
+here on transistors only; outside -40 to 125 °C and 0.9 to 1.32 V it extrapolates.
 
 **Power-down.** There is none: Gotref is always on. It comes up by itself from any supply
 ramp between 10 µs and 1 ms and from the zero-current state (section 7).
@@ -505,7 +514,7 @@ ramp between 10 µs and 1 ms and from the zero-current state (section 7).
 
 ## 12 Runs
 
-Runs M to O on 2026-12-26 (UTC), on the macro as drawn; runs J to L earlier that day,
+Runs M to Q on 2026-12-26 (UTC), on the macro as drawn; runs J to L earlier that day,
 with the start-up and the output string still schematic (**prev.**); runs A to I on
 2026-12-25, on an earlier circuit (**prev.**); all from the project's root.
 
@@ -514,6 +523,8 @@ with the start-up and the output string still schematic (**prev.**); runs A to I
 | M | `bash .ci/run` on a clean clone with an empty HOME (`make test`: the tests, `signoff run` on signoff/gotref.toml, gotref_macro.toml, gotref_rdac.toml, gotref_startup.toml and gotref_vcore.toml, `make rules`) | 06:32-06:40 (8 min) | every row's figure at tt, slow and fast, the verdicts, the faults, the rules of our own |
 | N | `make plots` (tc-plot, then `signoff sim -j 3` of line, psrr, startup and noise at tt, slow and fast and of trim over 30 mismatch samples at tt, then benches/plots.py) | 06:14-06:27 | the curves of section 5, the noise, PSRR at 10 kHz |
 | O | `make crossings` (`signoff sim -j 2 benches/crossings.toml icmr loop branch startup trim tc` at the eight crossings; doc/crossings.md) | 06:13-06:30 | every row of those benches at the crossings |
+| P | `signoff sim -j 3 signoff/gotref.toml model --corner tt,slow,fast --samples 0`, after the model's built-in values were written from the bench's file at tt | 15:47 | the model's agreement with its corner's file (equal to run M's) and with its built-in values; vdd_min |
+| Q | scratch: `signoff sim signoff/gotref.toml model --corner tt --samples 0 --at vdd=0.9` and `--at vdd=1.32` | 15:47 | the built-in values' agreement at the typical process at 0.9 and 1.32 V (builtin_err_mv) |
 | J (prev.) | `bash .ci/run` on a clean clone, the start-up and string schematic | 03:28-03:50 (22 min) | the figures marked run J |
 | K (prev.) | `make crossings` with `signoff sim -j 4` | 02:44-03:18 | the crossings before the blocks were drawn |
 | L (prev.) | `make tc-plot` | 02:08-02:11 | Vref(T) before the string was drawn |
