@@ -531,10 +531,11 @@ def run_model(c, params_path, code=CODE_MID, vdd=None):
                          cwd=c.dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                          stdin=subprocess.DEVNULL)
     text = run.stdout.decode(errors="replace")
-    (c.dir / "model_vvp.log").write_text(text)
+    log_name = "model_vvp.log" if params_path is not None else "model_vvp_builtin.log"
+    (c.dir / log_name).write_text(text)
     if run.returncode != 0 or any(x.lstrip().startswith(("FATAL", "ERROR", "WARNING"))
                                   for x in text.splitlines()):
-        raise gm.SimError(f"vvp exit status {run.returncode}, see model_vvp.log")
+        raise gm.SimError(f"vvp exit status {run.returncode}, see {log_name}")
     return read_model_points(text, TEMPS)
 
 
