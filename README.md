@@ -141,9 +141,9 @@ The project's own rows (signoff/gotref.toml), same run:
 | model_builtin: the model with its built-in values and no parameter file against the whole circuit, -40 to 125 °C, code 16, 1.0 V (model.builtin_err_mv) | ≤ 1 mV | 0.260 | | | met |
 | model_builtin_current: the built-in values against a fresh run of the model bench at tt, the same sweep (model.builtin_drift_mv) | ≤ 0.01 mV | 0 | | | met |
 
-The two model_builtin rows came after that run: their figures are from `signoff sim
-signoff/gotref.toml model --corner tt,slow,fast` (2026-12-26 15:47 UTC, the same views),
-which gave model_agreement as above.
+The two model_builtin rows came after that run: their figures are from CI's run of
+2026-12-26 15:49 to 16:01 UTC (`bash .ci/run` on a clean clone, the same views), which gave
+every other figure of these tables as above.
 
 The drawn blocks, each on its own (same run):
 
@@ -170,8 +170,8 @@ scale to cover it would push the ss/bcs crossing to code 1 (design review R13's 
 
 The six planted faults (Gotref specification, §11; patches in tests/faults/, each planted
 by signoff in a copy of the project), same run, each caught (model_builtin_hand_edit came
-after it: its figure is from the model bench at tt with the patch applied to the work
-tree, `signoff sim`, 2026-12-26 15:46):
+after it: its figure is from CI's run of 15:49 to 16:01 the same day, which caught the
+other three of signoff/gotref.toml with the figures below):
 
 | fault | the slip | caught by |
 |---|---|---|
@@ -180,7 +180,7 @@ tree, `signoff sim`, 2026-12-26 15:46):
 | trim_off_by_one | the decoder selects tap k+1 for code k (rtl/gotref_trim.sv) | logic_bench: 96 failures (RTL, Yosys's netlist and the routed netlist) |
 | layout_mp2_drain_on_dp | the core's layout script draws one of MP2's eight units with its drain on dp (layout/gotref_vcore.py) | LVS of gotref_vcore (signoff/gotref_vcore.toml) |
 | macro_taps_crossed | the macro's layout script joins the trim block's tap9 to the string's tap10 switch and tap10 to tap9 (layout/gotref.py) | LVS of the macro (signoff/gotref_macro.toml) |
-| model_builtin_hand_edit | one of the model's built-in values edited by hand: vdd_par 0.9 V where the bench's file at tt says 1.0 V (model/gotref_model.sv) | model_builtin_current: 0.066 mV at tt (limit 0.01 mV; model_builtin alone, 0.304 mV, would pass it) |
+| model_builtin_hand_edit | one of the model's built-in values edited by hand: vdd_par 0.9 V where the bench's file at tt says 1.0 V (model/gotref_model.sv) | model_builtin_current: 0.066 mV at tt (limit 0.01 mV; model_builtin alone would pass it: 0.304 mV in `signoff sim` of the model bench at tt with the patch applied by hand) |
 
 The specification's rules of our own (§13), measured on the macro's GDS by
 layout/wide_spacing.py and judged by `make rules` (same run): space beside wide Metal1 0.85

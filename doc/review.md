@@ -1,7 +1,7 @@
 # Gotref: review table
 
 The project's answer to each finding of the Gotref design review: the plan's (R1-R9), the
-first landing's (R10-R16) and the signed-off circuit's (R17-R23, below the first table). Unless a run is named, figures come from `signoff run
+first landing's (R10-R16) the signed-off circuit's (R17-R23, below the first table) and the macro drawn whole with its plan (R24-R35, open). Unless a run is named, figures come from `signoff run
 signoff/gotref.toml` on 2026-12-25, with the drawn core gotref_vcore extracted and the
 start-up, output string and trim logic schematic; corners tt (tt, 1.0 V, 27 °C), slow (ss,
 0.9 V, -40 °C, wcs), fast (ff, 1.32 V, 125 °C, bcs). "Scratch" runs are ngspice runs of the
@@ -45,6 +45,26 @@ was drawn: the core, the start-up and the string extracted, the trim logic route
 | R22 | the trim range does not cover 3σ plus process | budget first (design note "The trim budget: process and mismatch against the 124 mV range"): the PTAT pair's and the copies' source-side devices 8u/4u (four times the area), the amplifier's load pair 1u/16u; the process part (the threshold of MN_C over its extrapolated V_GS) tried with a longer MN_C and not kept (TC 104 ppm/°C at slow) | rows of our own trimmed_accuracy_slow / _fast, 30 samples each: worst 0.523 / 0.444 % (codes 2-7 / 24-31); at tt 0.489 % (codes 13-19); untrimmed 3σ 18.4 / 19.5 / 17.6 mV (tt / slow / fast; was 29.4 at tt); the output string scaled by 0.99 so that the crossings' codes stay inside 2..29 (2 at ss, bcs; 29 at ff, wcs) | partly: every sample of the three processes trims into 0.75 %, and the 3σ band at ss fits the range (5.7 mV to spare), but at ff its foot (336.4 mV at code 14) falls 2.9 mV short of what code 31 reaches (with every block drawn, CI run of 2026-12-26 06:32: worst 0.524 / 0.445 %, the ff foot at 337.4 mV, 1.9 mV short); the process spread (about ±45 mV) is the threshold's and stays |
 | R23 | the sink MS under 100 nA, and unread | MS's source on a port of its own (ms_s) with an ammeter in the branch bench, in min_na; the c2 copy 1.5 units into twelve MN_C2 units, so MS takes half an I_C more; MS stays 0.5u/16u (at 2u/16u MN_C2 ran at four V_T of V_DS when fast and hot and the fast curve fell 3.7 mV above 95 °C) | branch bench ms_na 157.5 / 205.0 / 109.4 nA (tt / slow / fast), min_na 123.2 / 110.6 / 109.4 nA; branches still read only as differences or halves: RDA (a difference by design), RDB (about 105 nA at slow, from node voltages), the PTAT pair's and the tail's halves; at the ff/wcs crossings MS carries 82.6 nA (`make crossings`, on signoff/pending) | answered at the corners; the ff/wcs crossings listed |
 | own | the model's built-in values were stale: 1.38 mV off at tt | written from the model bench's tt file by model/defaults.py | model_builtin 0.260 mV, model_builtin_current 0 mV (signoff sim, 15:47) | answered (design note "The model's built-in values were stale") |
+
+## Review of the macro drawn whole and its plan (R24-R35)
+
+None of these is worked in the design yet; each stays open. The figures are the review's
+own runs, not the project's.
+
+| # | finding | answer in the design | run and figure | state |
+|---|---|---|---|---|
+| R24 | vref's source resistance (3.7 to 4.2 MΩ) lets a comparator's input current spend the trim budget | none yet | the review: 1 nA out of vref moves it 3.67 to 4.20 mV | open |
+| R25 | the supply current when hot is unread and over budget | none yet; the power row reads tt alone | the review: 3.25 µA at ff, 1.32 V, 125 °C | open |
+| R26 | no safe code at power-up: the pins low select tap 0 | none yet | the review: 341.7 mV at tt, 304.8 mV at fast with every pin low | open |
+| R27 | the LEF can't be connected by a chip's flow (no antenna figures, vdd reached only by its stub) | none yet | the review's reading of layout/gotref.lef | open |
+| R28 | the zero-state start-up keeps 3 % margin at slow | none yet; vgc is not kicked | startup_zero at slow 193.3 µs (CI run of 2026-12-26 15:49-16:01) | open |
+| R29 | the hot supply row needs a budget by block | none yet | the review: the core alone 2.61 µA at ff, 1.32 V, 125 °C | open |
+| R30 | a switch tree in the string would repeat R7 | no tree is drawn; the decoder stays one-hot | | open, for the plan of the hot current |
+| R31 | a power-up window of 350 to 450 mV misses at the crossings | no power-up row yet | the review, from doc/crossings.md: 342.5 to 455.7 mV at code 14 | open |
+| R32 | with the current output on, nothing shows start-up or stability | the current output is not built (signoff/pending) | | open |
+| R33 | iref's window can't hold untrimmed | the current output is not built | | open |
+| R34 | TC spreads with mismatch and is judged at the nominal corners only | none yet | the review: at fast 31.4 to 107.0 ppm/°C over 20 samples | open |
+| R35 | `make sim` fails on a fresh clone (no layout built), and the plots' import is not installed | none yet | the review's run of `make sim` on a fresh clone | open |
 
 ## Changes against the plan of record
 

@@ -24,6 +24,7 @@ from the bench's file at tt (`make model-defaults` runs the bench at tt, then th
 The bench now also runs the model with no file: model_builtin holds its agreement with the
 circuit (0.260 mV at tt after the block was written), and model_builtin_current fails once
 the block and a fresh run of the bench differ by more than 0.01 mV of Vref (0 mV then; a
-planted hand edit of one value, vdd_par 0.9 V, gives 0.066 mV and is caught). At the
+planted hand edit of one value, vdd_par 0.9 V, gives 0.066 mV and is caught): CI's run on
+a clean clone, 2026-12-26 15:49 to 16:01, drawn blocks extracted. At the
 typical process the written values give 0.299 mV at 0.9 V and 0.314 mV at 1.32 V
 (scratch `signoff sim --at vdd=`, 15:47).
