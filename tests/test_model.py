@@ -25,17 +25,8 @@ CASES = ROOT / "tests" / "cases" / "model"
 K_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 
-def read_params(path):
-    out = {}
-    for line in Path(path).read_text().splitlines():
-        tok = line.split()
-        if tok and not tok[0].startswith("#"):
-            out[tok[0]] = float(tok[1])
-    return out
-
-
-TT = read_params(CASES / "tt.params")
-HAND = read_params(CASES / "hand.params")
+TT = defaults.read_params(CASES / "tt.params")
+HAND = defaults.read_params(CASES / "hand.params")
 
 
 # the equations, again
@@ -308,7 +299,7 @@ def test_read_model_points_not_valid():
 def test_write_params(tmp_path):
     path = tmp_path / "p.params"
     model.write_params(path, TT, "a note\non two lines")
-    assert read_params(path) == pytest.approx(TT, rel=1e-11)
+    assert defaults.read_params(path) == pytest.approx(TT, rel=1e-11)
     names = [x.split()[0] for x in path.read_text().splitlines() if not x.startswith("#")]
     assert names == model.PARAM_NAMES
     with pytest.raises(gm.BadDataError):
