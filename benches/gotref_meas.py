@@ -174,26 +174,53 @@ def require(values, names):
 # figures
 
 
-def best_code(taps_v, target_v=VREF_TARGET_V, min_step_v=1e-6):
-    """Trim code whose tap voltage is nearest target_v; ties take the lower code.
-
-    The 32 taps must rise strictly with the code by more than min_step_v each:
-    a dead reference (all taps ~0) fails here instead of giving a code."""
+def _taps(taps_v, min_step_v):
     taps = _finite_array(taps_v, "taps")
     if taps.size != N_TRIM_CODES:
         raise BadDataError(f"taps: {taps.size} values, expected {N_TRIM_CODES}")
-    target = _finite(target_v, "target_v")
-    if target <= 0:
-        raise BadDataError(f"target_v must be positive, got {target}")
     steps = np.diff(taps)
     if not np.all(steps > min_step_v):
         i = int(np.argmax(steps <= min_step_v))
         raise BadDataError(
             f"taps do not rise strictly with code: tap {i + 1} = {taps[i + 1]:.6g} V"
             f" after tap {i} = {taps[i]:.6g} V (minimum step {min_step_v:g} V)")
+    return taps
+
+
+def best_code(taps_v, target_v=VREF_TARGET_V, min_step_v=1e-6):
+    """Trim code whose tap voltage is nearest target_v; ties take the lower code.
+
+    The 32 taps must rise strictly with the code by more than min_step_v each:
+    a dead reference (all taps ~0) fails here instead of giving a code."""
+    taps = _taps(taps_v, min_step_v)
+    target = _finite(target_v, "target_v")
+    if target <= 0:
+        raise BadDataError(f"target_v must be positive, got {target}")
     d = np.abs(taps - target)
     # distances equal to within 1 pV count as a tie
     return int(np.flatnonzero(d <= d.min() + 1e-12)[0])
+
+
+def reach_room(taps_v, nominal, tol_pct=0.75, target_v=VREF_TARGET_V, min_step_v=1e-6):
+    """How far the nominal tap lies inside the trim's reach, (foot, top) in volts.
+
+    The taps are fixed ratios of the nominal tap, so a part trims to within tol_pct of
+    target_v only if its nominal tap lies between target*(1 - tol)*nominal/tap31 (code 31
+    lifts it to the band's foot) and target*(1 + tol)*nominal/tap0 (code 0 brings it to
+    the band's top). Negative room is the distance outside."""
+    taps = _taps(taps_v, min_step_v)
+    if not (isinstance(nominal, (int, np.integer)) and 0 <= nominal < N_TRIM_CODES):
+        raise BadDataError(f"nominal code must be 0..{N_TRIM_CODES - 1}, got {nominal!r}")
+    target = _finite(target_v, "target_v")
+    tol = _finite(tol_pct, "tol_pct") / 100.0
+    if target <= 0 or not 0 < tol < 1:
+        raise BadDataError(f"bad target {target} or tolerance {tol_pct} %")
+    if taps[0] <= 0:
+        raise BadDataError(f"tap 0 is {taps[0]:.6g} V, not positive")
+    v = taps[nominal]
+    foot = target * (1 - tol) * v / taps[-1]
+    top = target * (1 + tol) * v / taps[0]
+    return v - foot, top - v
 
 
 def err_pct(v, target=VREF_TARGET_V):

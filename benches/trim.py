@@ -3,8 +3,10 @@ one operating point of the whole circuit, then confirmed by a transient through 
 pins from the running state (pins driven through 1 kOhm with 50 ns edges, 2 pF on vref,
 the slowest tap switch settling within some twenty time constants). A run whose transient
 disagrees with its tap, before or after the switch, is a dead or wrong operating point
-and fails. The parameter passives rewrites the res and cap lines of the run's own copy of
-signoff's header, for the process and passive crossings (design review R13).
+and fails. reach_foot_mv and reach_top_mv say how far the untrimmed tap lies inside what
+codes 31 and 0 can bring within 0.75 %. The parameter passives rewrites the res and cap
+lines of the run's own copy of signoff's header, for the process and passive crossings
+(design review R13).
 """
 import sys
 
@@ -83,6 +85,9 @@ def main():
     print(f"vref_untrimmed_mv = {taps[gb.CODE_NOMINAL] * 1e3:.3f}")
     print(f"vref_mv = {vref * 1e3:.3f}")
     print(f"err_pct = {gm.err_pct(vref):.4f}")
+    foot, top = gm.reach_room(taps, gb.CODE_NOMINAL)
+    print(f"reach_foot_mv = {foot * 1e3:.3f}")
+    print(f"reach_top_mv = {top * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -362,3 +362,48 @@ def test_copy_spiceinit(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(gm.BadDataError):
         gm.copy_spiceinit(dest)
+
+
+# reach_room: taps (344 + 4 k)/400 of tap 14, as the string gives them
+
+def string_taps(v14):
+    return v14 * (344 + 4 * np.arange(32)) / 400
+
+
+def test_reach_room_known():
+    foot, top = gm.reach_room(string_taps(0.400), 14)
+    assert foot * 1e3 == pytest.approx(400 - 397 * 400 / 468, abs=1e-9)   # 60.684 mV
+    assert top * 1e3 == pytest.approx(403 * 400 / 344 - 400, abs=1e-9)    # 68.605 mV
+
+
+def test_reach_room_outside_is_negative():
+    foot, top = gm.reach_room(string_taps(0.3326), 14)   # below code 31's reach
+    assert foot * 1e3 == pytest.approx(332.6 - 339.316, abs=1e-3)
+    assert top > 0
+    foot, top = gm.reach_room(string_taps(0.4725), 14)   # above code 0's
+    assert top * 1e3 == pytest.approx(468.605 - 472.5, abs=1e-3)
+    assert foot > 0
+
+
+def test_reach_room_tolerance_and_nominal():
+    foot, top = gm.reach_room(string_taps(0.400), 14, tol_pct=1.5)
+    assert foot * 1e3 == pytest.approx(400 - 394 * 400 / 468, abs=1e-9)
+    assert top * 1e3 == pytest.approx(406 * 400 / 344 - 400, abs=1e-9)
+    # the room is the nominal tap's, not tap 13's
+    foot13, _ = gm.reach_room(string_taps(0.400), 13)
+    assert foot13 * 1e3 == pytest.approx(396 - 397 * 396 / 468, abs=1e-9)
+
+
+@pytest.mark.parametrize("taps,nominal", [
+    (np.zeros(32), 14),
+    (string_taps(0.4)[::-1], 14),
+    (string_taps(0.4)[:31], 14),
+    (np.where(np.arange(32) == 3, np.nan, string_taps(0.4)), 14),
+    (string_taps(0.4), 32),
+    (string_taps(0.4), -1),
+    (string_taps(0.4), 14.0),
+    (string_taps(0.4) - 0.36, 14),   # tap 0 below zero
+])
+def test_reach_room_bad(taps, nominal):
+    with pytest.raises(gm.BadDataError):
+        gm.reach_room(taps, nominal)
