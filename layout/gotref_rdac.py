@@ -29,7 +29,7 @@ PNG = os.path.join(ROOT, "doc/gotref_rdac.png")
 
 # size table, as build/xschem/gotref_rdac.spice gives it (rppd w = 0.5 um)
 SIZE = {
-    "unit": 16.505,          # RS30 .. RS0 and RB85 .. RB0, one unit segment each
+    "unit": 18.155,          # RS30 .. RS0 and RB85 .. RB0, one unit segment each
     "n_rs": 31,
     "n_rb": 86,
     "RF": 5910.0,            # total length, drawn as N_RF equal segments
@@ -43,11 +43,11 @@ YS = 4.0                     # string: body's foot
 P = 1.05                     # string pitch, the switches' pitch too
 RX = 2.0                     # RF: first segment's x
 RP = 0.8                     # RF pitch
-TIE_Y = 21.9                 # substrate tie (vss rail)
-SW_Y = 23.0                  # switches' active foot
-VSW_Y = 24.65                # common line vsw
-RFY = 25.6                   # RF body's foot
-BUS_Y = 27.0                 # gate bus, tap0's line
+TIE_Y = YS + SIZE["unit"] + 1.395   # substrate tie (vss rail), above the string's heads
+SW_Y = TIE_Y + 1.1           # switches' active foot
+VSW_Y = TIE_Y + 2.75         # common line vsw
+RFY = TIE_Y + 3.7            # RF body's foot
+BUS_Y = TIE_Y + 5.1          # gate bus, tap0's line
 VSS_X = 1.5                  # vss column (pin on the bottom edge)
 VDD_X = 5.5                  # vdd stub (pin on the bottom edge)
 CF_X, CF_Y = 6.0, 1.6        # CF's corner

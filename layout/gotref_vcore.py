@@ -55,18 +55,20 @@ SIZE = {
     "ptat.MPDA": ("pmos", 8, 20, 1),     # ptat's dummy units on dp: XA long, both off
     "amp.M1": ("pmos", 16, 4, 4),        # input pair (M1, M2)
     "amp.M3": ("nmos", 1, 16, 1),        # mirror load and second stage (M3, M4, M6)
-    "mirror.SCA": ("pmos", 12.56, 4, 1), # the b*I_C copy into the string, 1.57 units
+    "mirror.SPA": ("pmos", 9.13, 4, 1),  # the a*I_P copy into the string, 1.14 units
+    "mirror.SPB": ("pmos", 18.26, 0.5, 4),
+    "mirror.SCA": ("pmos", 9.75, 4, 1),  # the b*I_C copy into the string, 1.22 units
     "mirror.IC2A": ("pmos", 12, 4, 1),   # the c2 copy, 1.5 units
     "mirror.IC2B": ("pmos", 24, 0.5, 4),
-    "mirror.SCB": ("pmos", 25.12, 0.5, 4),
-    "ctat.MNC": ("nmos", 0.5, 0.13, 1),  # one of MN_C's eight units
+    "mirror.SCB": ("pmos", 19.5, 0.5, 4),
+    "ctat.MNC": ("nmos", 2, 8, 1),       # one of MN_C's eight units
     "ctat.MH1": ("nmos", 0.3, 40, 1),
     "ctat.MNK": ("nmos", 2, 2, 1),       # MN_K and each of MN_C2's twelve units
     "ctat.MS": ("nmos", 0.5, 16, 1),
     "ptat.R1": 788.5,
     "ptat.RLP": 2200.0,                  # RLP and RLN
     "amp.RZ": 300.0,
-    "ctat.R2": 3550.0,
+    "ctat.R2": 1985.0,
     "ctat.RDA": 200.0,
     "ctat.RDB": 600.0,
     "amp.C1": 74.0,
@@ -126,7 +128,7 @@ unit("mirror.IK", "unit.A8", "unit.B", "ikm", "vg", "vdd", "mirror.aik")
 unit("mirror.IB0", "unit.A8", "unit.B", "ibm", "vg", "vdd", "mirror.ab_0")
 unit("mirror.IB1", "unit.A8", "unit.B", "ibm", "vg", "vdd", "mirror.ab_1")
 unit("mirror.IS", "unit.A", "unit.B", "isense", "vg", "vdd", "mirror.ais")
-unit("mirror.SP", "unit.A8", "unit.B", "isp", "vg", "vdd", "mirror.asp")
+unit("mirror.SP", "mirror.SPA", "mirror.SPB", "isp", "vg", "vdd", "mirror.asp")
 unit("mirror.IC2", "mirror.IC2A", "mirror.IC2B", "c2m", "vgc", "vdd", "mirror.aic2")
 unit("mirror.SC", "mirror.SCA", "mirror.SCB", "isc", "vgc", "vdd", "mirror.asc")
 unit("mirror.MX", "unit.A8", "unit.B", "xm", "vgc", "vdd", "mirror.amx")
@@ -474,7 +476,7 @@ def main():
     stack(rows_left, LEFT_END, y, "right")
 
     # right of the channel: ctat, then the mirror
-    ND = ("nmos", (0.5, 0.13, 1), "vss")
+    ND = ("nmos", SIZE["ctat.MNC"][1:], "vss")
     rows_right = []
     for ks in [(0, 1, 2, 3), (4, 5, 6, 7)]:    # MN_C's eight units, 2 x 4
         rows_right.append(dict(items=[ND] + [f"ctat.MNC{k}" for k in ks] + [ND],

@@ -21,11 +21,11 @@ into r (a flipped follower): MN_C2 carries exactly its feed, and no resistor mus
 followers' currents. MS's source is a port of its own, ms_s (tied to vss one level up), so that
 the branch bench reads its current (R23).
 Stacks at the slow corner (ss, 0.9 V, -40 C, wcs passives; schematic op, whole circuit):
-  vdd 0.900 - I_P copy - ip 0.623 - MN_C - rt 0.035 - RDB - vss   (x 0.467)
-  vdd 0.900 - MC (diode) - vgc 0.454 - MH1 - vss
-  vdd 0.900 - mirror copy - x 0.467 - R2 - vss
+  vdd 0.900 - I_P copy - ip 0.629 - MN_C - rt 0.039 - RDB - vss   (x 0.270)
+  vdd 0.900 - MC (diode) - vgc 0.453 - MH1 - vss
+  vdd 0.900 - mirror copy - x 0.270 - R2 - vss
   vdd 0.900 - I_P copy - ik 0.286 - MN_K - vss
-  vdd 0.900 - 1.5 I_C copy - c2 0.441 - MN_C2 - r 0.034 - MS - ms_s (vss)    (ms = c2)
+  vdd 0.900 - 1.5 I_C copy - c2 0.794 - MN_C2 - r 0.039 - MS - ms_s (vss)    (ms = c2)
 Junction areas: the kit's subcircuits compute as, ad, ps, pd from w and ng.} -700 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
@@ -37,9 +37,12 @@ C {devices/iopin.sym} -700 240 0 0 {name=p7 lab=x}
 C {devices/ipin.sym} -700 280 0 0 {name=p8 lab=ms}
 C {devices/iopin.sym} -700 320 0 0 {name=p9 lab=ms_s}
 T {R2 loop} 0 -120 0 0 0.35 0.35 {}
-T {MN_C: eight units 0.5u/0.13u (MNC[7:0], each its own device): short L for a large V_GS
-(0.30 V at tt 27 C) and a steep CTAT slope; eight units at I_P keep it in weak inversion} 500 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNC[7:0] w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN_C: eight units 2u/8u (MNC[7:0], each its own device), in weak inversion at I_P: a long
+device's threshold moves least with process for its V_GS extrapolated to 0 K (ss +8.1 %, ff
+-7.8 %, against +11.9 / -10.3 % at 0.5u/0.13u), so the untrimmed Vref fits the trim's reach
+(design note "The trim's reach missed the process crossings"); 16 um2 of gate a
+unit keeps its mismatch term small} 500 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNC[7:0] w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -30 20 -60 {}
 N 20 30 20 60 {}
 N -20 0 -60 0 {}
@@ -80,8 +83,8 @@ C {devices/lab_pin.sym} 20 620 0 1 {name=lMCBs lab=pc}
 C {devices/lab_pin.sym} 20 740 0 1 {name=lMCBd lab=vgc}
 C {devices/lab_pin.sym} -60 680 0 0 {name=lMCBg lab=vgc}
 C {devices/lab_pin.sym} 100 680 0 1 {name=lMCBb lab=vdd}
-T {R2: x/I_C; 3550 um of 0.5 um rppd (7100 squares, 1.85 MOhm) for I_C 175 nA at tt 27 C} 500 900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 920 0 0 {name=R2 w=0.5u l=3550u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2: x/I_C; 1985 um of 0.5 um rppd (3970 squares) for I_C 158 nA at tt 27 C (schematic)} 500 900 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 920 0 0 {name=R2 w=0.5u l=1985u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 890 20 860 {}
 N 20 950 20 980 {}
 C {devices/lab_pin.sym} 20 860 0 1 {name=lR2a lab=x}

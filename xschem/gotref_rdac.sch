@@ -9,8 +9,8 @@ review R4, R7; second review, case 2).
 An rppd string from isum down to vss: the summed copies isp + isc enter at the top
 (isum) and flow through the whole string (the curvature term rides on isc, design
 review R11). Tap k (t0 .. t30, and isum as tap 31) sits at 344 + 4*k mV at tt 27 C, with
-400 mV at code 14, where the codes chosen at the process and passive crossings
-(2 at ss with bcs passives, 29 at ff with wcs) are centred (R4, R13: 344-468 mV). One NMOS switch per tap joins it to the common line vsw; the trim decoder
+400 mV at code 14, where the untrimmed spread of the process and passive crossings with
+3-sigma mismatch fits inside what codes 0 and 31 reach (R4, R13: 344-468 mV). One NMOS switch per tap joins it to the common line vsw; the trim decoder
 drives tap k high to select it, every other gate low (one-hot, one switch in the path, R7).
 Output filter (design review R21): CF on isum and RF from vsw to vref, with the 2 pF load, keep the
 supply ripple that the copies' current carries above 10 kHz off vref (least PSRR 1 kHz to 1 MHz 36-37 dB).
@@ -29,22 +29,21 @@ C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -700 80 0 0 {name=p3 lab=isum}
 C {devices/ipin.sym} -700 160 0 0 {name=p5 lab=tap[0..31]}
 C {devices/opin.sym} -700 200 0 0 {name=p6 lab=vref}
-T {RB: 86 unit segments in series (each as RS, 16.505 um), so that the taps ratio as drawn: every
-segment of the string is the same unit with its own contact heads (70 Ohm an end, TC1 -950 ppm/K), which
-one 1441.5 um piece had only twice; tap 0 sits at 86/100 of the code-14 voltage (344 + 4 k mV) and the unit
-keeps R(t14) = 100 units = 852.1 kOhm at tt 27 C as RB 1441.5u + 14 RS 16.6u gave (507.8 Ohm/um of body,
-140 Ohm of heads a segment, from the kit's model); the string stays scaled as before (codes 2 and 29 at
-the process and passive crossings, design review R13); the 86 pairs of heads lower the string's TC by about
-16 ppm/K (152 against 167 ppm/K) and tilt Vref(T): tc 49.6 / 36.8 / 49.9 ppm/C at tt / slow / fast, 39.5 / 27.9 / 41.6 with RB in one piece
+T {RB: 86 unit segments in series (each as RS, 18.155 um), so that the taps ratio as drawn: every
+segment of the string is the same unit with its own contact heads (70 Ohm an end, TC1 -950 ppm/K);
+tap 0 sits at 86/100 of the code-14 voltage (344 + 4 k mV), R(t14) = 100 units = 935.9 kOhm at tt
+27 C (507.8 Ohm/um of body, 140 Ohm of heads a segment, from the kit's model); the unit is 1.1 times
+its first length so that the copies into the string carry less (power row); the heads lower the
+string's TC a little and tilt Vref(T) (design note "The drawn string's contact heads tilted Vref(T)")
 (instance array RB85 .. RB0: RB85 from t0 to rb84, RB0 from rb0 to vss)} 400 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=RB[85..0] w=0.5u l=16.505u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=RB[85..0] w=0.5u l=18.155u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 220 20 190 {}
 N 20 280 20 310 {}
 C {devices/lab_pin.sym} 20 190 0 1 {name=p9 lab=t0,rb[84..0]}
 C {devices/lab_pin.sym} 20 310 0 1 {name=p10 lab=rb[84..0],vss}
-T {RS: 31 steps of one unit segment, 16.505 um (8.52 kOhm with its heads at tt 27 C): 4.0 mV at isp + isc = 475 nA
+T {RS: 31 steps of one unit segment, 18.155 um (9.36 kOhm with its heads at tt 27 C): 4.0 mV at isp + isc = 427 nA
 (instance array RS30 .. RS0: RSk from t(k+1) to tk, RS30 from isum to t30)} 400 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=RS[30..0] w=0.5u l=16.505u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=RS[30..0] w=0.5u l=18.155u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 470 20 440 {}
 N 20 530 20 560 {}
 C {devices/lab_pin.sym} 20 440 0 1 {name=p11 lab=isum,t[30..1]}
