@@ -5,7 +5,7 @@ DIVIDERCHAR "/" ;
 MACRO gotref
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 255.200 BY 292.970 ;
+  SIZE 255.200 BY 293.720 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
@@ -14,13 +14,13 @@ MACRO gotref
       LAYER Metal4 ;
         RECT 3.000 3.000 252.200 5.000 ;
       LAYER Metal4 ;
-        RECT 3.000 287.970 252.200 289.970 ;
+        RECT 3.000 288.720 252.200 290.720 ;
       LAYER Metal5 ;
-        RECT 3.000 3.000 5.000 289.970 ;
+        RECT 3.000 3.000 5.000 290.720 ;
       LAYER Metal5 ;
-        RECT 250.200 3.000 252.200 289.970 ;
+        RECT 250.200 3.000 252.200 290.720 ;
       LAYER Metal4 ;
-        RECT 0.000 155.985 4.500 156.985 ;
+        RECT 0.000 156.360 4.500 157.360 ;
     END
   END vdd
   PIN vss
@@ -30,11 +30,11 @@ MACRO gotref
       LAYER Metal4 ;
         RECT 0.000 0.000 255.200 2.000 ;
       LAYER Metal4 ;
-        RECT 0.000 290.970 255.200 292.970 ;
+        RECT 0.000 291.720 255.200 293.720 ;
       LAYER Metal5 ;
-        RECT 0.000 0.000 2.000 292.970 ;
+        RECT 0.000 0.000 2.000 293.720 ;
       LAYER Metal5 ;
-        RECT 253.200 0.000 255.200 292.970 ;
+        RECT 253.200 0.000 255.200 293.720 ;
     END
   END vss
   PIN trim4
@@ -42,7 +42,7 @@ MACRO gotref
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 237.440 7.360 237.640 ;
+        RECT 0.000 238.190 7.360 238.390 ;
     END
   END trim4
   PIN trim3
@@ -50,7 +50,7 @@ MACRO gotref
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 236.480 7.360 236.680 ;
+        RECT 0.000 237.230 7.360 237.430 ;
     END
   END trim3
   PIN trim2
@@ -58,7 +58,7 @@ MACRO gotref
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 235.520 7.360 235.720 ;
+        RECT 0.000 236.270 7.360 236.470 ;
     END
   END trim2
   PIN trim1
@@ -66,7 +66,7 @@ MACRO gotref
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 234.560 7.360 234.760 ;
+        RECT 0.000 235.310 7.360 235.510 ;
     END
   END trim1
   PIN trim0
@@ -74,7 +74,7 @@ MACRO gotref
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 233.600 7.360 233.800 ;
+        RECT 0.000 234.350 7.360 234.550 ;
     END
   END trim0
   PIN vref
@@ -82,42 +82,42 @@ MACRO gotref
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 201.700 285.820 202.000 292.970 ;
+        RECT 201.700 286.570 202.000 293.720 ;
     END
   END vref
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 255.200 292.970 ;
+      RECT 0.000 0.000 255.200 293.720 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 255.200 292.970 ;
+      RECT 0.000 0.000 255.200 293.720 ;
     LAYER Metal3 ;
-      RECT 0.000 285.520 201.400 292.970 ;
-      RECT 202.300 0.000 255.200 292.970 ;
-      RECT 0.000 237.940 202.300 285.520 ;
-      RECT 0.000 236.020 7.660 236.180 ;
-      RECT 0.000 236.980 7.660 237.140 ;
-      RECT 7.660 233.300 202.300 237.940 ;
-      RECT 0.000 234.100 7.660 234.260 ;
-      RECT 0.000 235.060 7.660 235.220 ;
-      RECT 0.000 0.000 202.300 233.300 ;
+      RECT 0.000 286.270 201.400 293.720 ;
+      RECT 202.300 0.000 255.200 293.720 ;
+      RECT 0.000 238.690 202.300 286.270 ;
+      RECT 0.000 236.770 7.660 236.930 ;
+      RECT 0.000 237.730 7.660 237.890 ;
+      RECT 7.660 234.050 202.300 238.690 ;
+      RECT 0.000 234.850 7.660 235.010 ;
+      RECT 0.000 235.810 7.660 235.970 ;
+      RECT 0.000 0.000 202.300 234.050 ;
     LAYER Metal4 ;
       RECT 0.000 2.700 2.700 5.300 ;
-      RECT 0.000 287.670 2.700 290.270 ;
-      RECT 0.000 290.270 255.200 290.670 ;
-      RECT 252.500 155.685 255.200 290.270 ;
-      RECT 0.000 157.285 4.800 287.670 ;
-      RECT 4.800 155.685 252.500 287.670 ;
-      RECT 0.000 5.300 252.500 155.685 ;
-      RECT 252.500 2.700 255.200 155.685 ;
+      RECT 0.000 288.420 2.700 291.020 ;
+      RECT 0.000 291.020 255.200 291.420 ;
+      RECT 252.500 156.060 255.200 291.020 ;
+      RECT 0.000 157.660 4.800 288.420 ;
+      RECT 4.800 156.060 252.500 288.420 ;
+      RECT 0.000 5.300 252.500 156.060 ;
+      RECT 252.500 2.700 255.200 156.060 ;
       RECT 0.000 2.300 255.200 2.700 ;
     LAYER Metal5 ;
-      RECT 2.300 2.700 2.700 290.270 ;
-      RECT 5.300 2.700 249.900 290.270 ;
-      RECT 2.300 290.270 252.500 292.970 ;
-      RECT 252.500 2.700 252.900 292.970 ;
+      RECT 2.300 2.700 2.700 291.020 ;
+      RECT 5.300 2.700 249.900 291.020 ;
+      RECT 2.300 291.020 252.500 293.720 ;
+      RECT 252.500 2.700 252.900 293.720 ;
       RECT 2.300 0.000 252.900 2.700 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 255.200 292.970 ;
+      RECT 0.000 0.000 255.200 293.720 ;
   END
 END gotref
 

@@ -55,20 +55,20 @@ SIZE = {
     "ptat.MPDA": ("pmos", 8, 20, 1),     # ptat's dummy units on dp: XA long, both off
     "amp.M1": ("pmos", 16, 4, 4),        # input pair (M1, M2)
     "amp.M3": ("nmos", 1, 16, 1),        # mirror load and second stage (M3, M4, M6)
-    "mirror.SPA": ("pmos", 9.13, 4, 1),  # the a*I_P copy into the string, 1.14 units
-    "mirror.SPB": ("pmos", 18.26, 0.5, 4),
-    "mirror.SCA": ("pmos", 9.75, 4, 1),  # the b*I_C copy into the string, 1.22 units
+    "mirror.SPA": ("pmos", 9.38, 4, 1),  # the a*I_P copy into the string, 1.17 units
+    "mirror.SPB": ("pmos", 18.76, 0.5, 4),
+    "mirror.SCA": ("pmos", 8.93, 4, 1),  # the b*I_C copy into the string, 1.12 units
     "mirror.IC2A": ("pmos", 12, 4, 1),   # the c2 copy, 1.5 units
     "mirror.IC2B": ("pmos", 24, 0.5, 4),
-    "mirror.SCB": ("pmos", 19.5, 0.5, 4),
+    "mirror.SCB": ("pmos", 17.86, 0.5, 4),
     "ctat.MNC": ("nmos", 2, 8, 1),       # one of MN_C's eight units
     "ctat.MH1": ("nmos", 0.3, 40, 1),
     "ctat.MNK": ("nmos", 2, 2, 1),       # MN_K and each of MN_C2's twelve units
-    "ctat.MS": ("nmos", 0.5, 16, 1),
+    "ctat.MS": ("nmos", 1, 16, 1),
     "ptat.R1": 788.5,
     "ptat.RLP": 2200.0,                  # RLP and RLN
     "amp.RZ": 300.0,
-    "ctat.R2": 1985.0,
+    "ctat.R2": 1800.0,
     "ctat.RDA": 200.0,
     "ctat.RDB": 600.0,
     "amp.C1": 74.0,

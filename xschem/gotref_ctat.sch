@@ -21,11 +21,11 @@ into r (a flipped follower): MN_C2 carries exactly its feed, and no resistor mus
 followers' currents. MS's source is a port of its own, ms_s (tied to vss one level up), so that
 the branch bench reads its current (R23).
 Stacks at the slow corner (ss, 0.9 V, -40 C, wcs passives; schematic op, whole circuit):
-  vdd 0.900 - I_P copy - ip 0.629 - MN_C - rt 0.039 - RDB - vss   (x 0.270)
-  vdd 0.900 - MC (diode) - vgc 0.453 - MH1 - vss
-  vdd 0.900 - mirror copy - x 0.270 - R2 - vss
+  vdd 0.900 - I_P copy - ip 0.644 - MN_C - rt 0.035 - RDB - vss   (x 0.266)
+  vdd 0.900 - MC (diode) - vgc 0.450 - MH1 - vss
+  vdd 0.900 - mirror copy - x 0.266 - R2 - vss
   vdd 0.900 - I_P copy - ik 0.286 - MN_K - vss
-  vdd 0.900 - 1.5 I_C copy - c2 0.794 - MN_C2 - r 0.039 - MS - ms_s (vss)    (ms = c2)
+  vdd 0.900 - 1.5 I_C copy - c2 0.608 - MN_C2 - r 0.035 - MS - ms_s (vss)    (ms = c2)
 Junction areas: the kit's subcircuits compute as, ad, ps, pd from w and ng.} -700 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
@@ -83,8 +83,9 @@ C {devices/lab_pin.sym} 20 620 0 1 {name=lMCBs lab=pc}
 C {devices/lab_pin.sym} 20 740 0 1 {name=lMCBd lab=vgc}
 C {devices/lab_pin.sym} -60 680 0 0 {name=lMCBg lab=vgc}
 C {devices/lab_pin.sym} 100 680 0 1 {name=lMCBb lab=vdd}
-T {R2: x/I_C; 1985 um of 0.5 um rppd (3970 squares) for I_C 158 nA at tt 27 C (schematic)} 500 900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 920 0 0 {name=R2 w=0.5u l=1985u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2: x/I_C; 1800 um of 0.5 um rppd (3600 squares) for I_C 169 nA at tt 27 C (schematic), which keeps the sink MS at the
+ff/wcs crossings above where it was (design note "The trim's reach missed the process crossings")} 500 900 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 920 0 0 {name=R2 w=0.5u l=1800u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 890 20 860 {}
 N 20 950 20 980 {}
 C {devices/lab_pin.sym} 20 860 0 1 {name=lR2a lab=x}
@@ -119,11 +120,13 @@ C {devices/lab_pin.sym} 1420 190 0 1 {name=lMNC2s lab=c2}
 C {devices/lab_pin.sym} 1420 310 0 1 {name=lMNC2d lab=r}
 C {devices/lab_pin.sym} 1340 250 0 0 {name=lMNC2g lab=ik}
 C {devices/lab_pin.sym} 1500 250 0 1 {name=lMNC2b lab=vss}
-T {MS: 0.5u/16u sink for 1.5 I_C and what the divider returns at r (R23); narrow and long, so
-its V_GS keeps MN_C2's drain well above its source r when fast and hot: at 2u/16u MN_C2 ran
-near four V_T of V_DS there and the fast curve fell 3.7 mV above 95 C (tc 85 ppm/C against
-46 at 0.5u, 49 at 1u; design note on the trim budget)} 1900 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MS w=0.5u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MS: 1u/16u sink for 1.5 I_C and what the divider returns at r (R23); long, so its V_GS
+keeps MN_C2's drain well above its source r when fast and hot (at 2u/16u MN_C2 ran near four
+V_T of V_DS there and the fast curve fell 3.7 mV above 95 C: design note on the trim budget);
+1u rather than 0.5u so that at slow, with I_C at 1800 um of R2, c2 stays 0.29 V below vdd and
+the c2 copy saturated, which the follower loop needs (design note "The trim's reach missed
+the process crossings")} 1900 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MS w=1u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 470 1420 440 {}
 N 1420 530 1420 560 {}
 N 1380 500 1340 500 {}

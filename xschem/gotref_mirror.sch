@@ -15,13 +15,13 @@ Each copy has its own port, so that the branch bench measures every one:
   c2   1.5 x vgc   -> ctat, MN_C2, the twelve-unit device of the curvature pair (1.5 I_C)
   ib     2 x vg    -> amp, tail (2 I_P: each half carries I_P, as M6 does), two units
   isense 1 x vg    -> startup sense node (charges it; no DC current once up)
-  isp 1.14 x vg    -> rdac top (a*I_P)
-  isc 1.22 x vgc   -> rdac top (b*I_C); b/a = 1.068 fitted for the least worst tc of tt, slow
+  isp 1.17 x vg    -> rdac top (a*I_P)
+  isc 1.12 x vgc   -> rdac top (b*I_C); b/a = 0.952 fitted for the least worst tc of tt, slow
          and fast at once (R12), with MN_C 2u/8u (tc bench curves, schematic)
   x      1 x vgc   -> ctat, top of R2 (the R2 loop's copy)
 Stacks at the slow corner (ss, 0.9 V, -40 C, wcs passives; schematic op, whole circuit):
-  vdd 0.900 - copy (XA, XB) - port; vg 0.480, vgc 0.453
-  the least V_SD: c2 0.794 (0.11 V, above 4 V_T), ip 0.629 (0.27 V), isum 0.504 (0.40 V).
+  vdd 0.900 - copy (XA, XB) - port; vg 0.480, vgc 0.450
+  the least V_SD: ip 0.644 (0.26 V), c2 0.608 (0.29 V), isum 0.503 (0.40 V).
 Junction areas: the kit's subcircuits compute as, ad, ps, pd from w and ng.} -700 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 40 0 0 {name=p2 lab=vss}
@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 20 1720 0 1 {name=lISBs lab=ais}
 C {devices/lab_pin.sym} 20 1840 0 1 {name=lISBd lab=isense}
 C {devices/lab_pin.sym} -60 1780 0 0 {name=lISBg lab=vg}
 C {devices/lab_pin.sym} 100 1780 0 1 {name=lISBb lab=vdd}
-T {isp: 1.14 units on vg (a*I_P into the string): XA 9.13u/4u, XB 18.26u/0.5u ng=4; XA of MP1's length, for matching (R22)} 1600 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=SPA w=9.13u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {isp: 1.17 units on vg (a*I_P into the string): XA 9.38u/4u, XB 18.76u/0.5u ng=4; XA of MP1's length, for matching (R22)} 1600 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=SPA w=9.38u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 -30 1320 -60 {}
 N 1320 30 1320 60 {}
 N 1280 0 1240 0 {}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1320 -60 0 1 {name=lSPAs lab=vdd}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=lSPAd lab=asp}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=lSPAg lab=vg}
 C {devices/lab_pin.sym} 1400 0 0 1 {name=lSPAb lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 180 0 0 {name=SPB w=18.26u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 180 0 0 {name=SPB w=18.76u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 150 1320 120 {}
 N 1320 210 1320 240 {}
 N 1280 180 1240 180 {}
@@ -152,9 +152,9 @@ C {devices/lab_pin.sym} 1320 120 0 1 {name=lSPBs lab=asp}
 C {devices/lab_pin.sym} 1320 240 0 1 {name=lSPBd lab=isp}
 C {devices/lab_pin.sym} 1240 180 0 0 {name=lSPBg lab=vg}
 C {devices/lab_pin.sym} 1400 180 0 1 {name=lSPBb lab=vdd}
-T {isc: 1.22 units on vgc (b*I_C into the string): XA 9.75u/4u, XB 19.5u/0.5u ng=4; XA of the
+T {isc: 1.12 units on vgc (b*I_C into the string): XA 8.93u/4u, XB 17.86u/0.5u ng=4; XA of the
 x copy's length, since isc against the x copy took 16.5 of the 30.9 mV 3-sigma at 2 um (R22)} 1600 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=SCA w=9.75u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=SCA w=8.93u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 370 1320 340 {}
 N 1320 430 1320 460 {}
 N 1280 400 1240 400 {}
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 1320 340 0 1 {name=lSCAs lab=vdd}
 C {devices/lab_pin.sym} 1320 460 0 1 {name=lSCAd lab=asc}
 C {devices/lab_pin.sym} 1240 400 0 0 {name=lSCAg lab=vgc}
 C {devices/lab_pin.sym} 1400 400 0 1 {name=lSCAb lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 580 0 0 {name=SCB w=19.5u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 580 0 0 {name=SCB w=17.86u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 550 1320 520 {}
 N 1320 610 1320 640 {}
 N 1280 580 1240 580 {}
