@@ -146,15 +146,15 @@ def read_noise(run):
 def read_samples(values_csv, n=30):
     """The mismatch run's figures from signoff's values.csv (header row,where,value,unit,
     netlist): each sample's trimmed error (rows trimmed_accuracy, where "... sample K"),
-    as an array over samples 1..n, and the untrimmed Vref's mean -3 and +3 sigma (the two
-    rows untrimmed_spread, in mV). A sample missing, out of range or given twice with two
-    values, or a value that is not a number, fails."""
+    as an array over samples 1..n, where each was run, and the untrimmed Vref's mean -3 and
+    +3 sigma (the two rows untrimmed_spread, in mV). A sample missing, out of range or given
+    twice with two values, or a value that is not a number, fails."""
     path = Path(values_csv)
     with open(_check_file(path), newline="") as fh:
         rows = list(csv.reader(fh))
     if not rows or rows[0][:3] != ["row", "where", "value"]:
         raise gm.BadDataError(f"{path}: not a signoff values.csv")
-    err, band = {}, []
+    err, where, band = {}, {}, []
     for k, r in enumerate(rows[1:], 2):
         if len(r) < 3:
             raise gm.BadDataError(f"{path}:{k}: short row")
@@ -176,6 +176,7 @@ def read_samples(values_csv, n=30):
         if smp in err and err[smp] != v:
             raise gm.BadDataError(f"{path}:{k}: sample {smp} given twice ({err[smp]}, {v})")
         err[smp] = v
+        where[smp] = r[1]
     missing = [x for x in range(1, n + 1) if x not in err]
     extra = sorted(x for x in err if not 1 <= x <= n)
     if missing or extra:
@@ -184,7 +185,8 @@ def read_samples(values_csv, n=30):
     if len(band) != 2 or not band[0] < band[1]:
         raise gm.BadDataError(f"{path}: untrimmed_spread: expected a lower and a higher bound, "
                               f"got {band}")
-    return {"err_pct": np.array([err[x] for x in range(1, n + 1)]), "untrimmed_band": tuple(band)}
+    return {"err_pct": np.array([err[x] for x in range(1, n + 1)]),
+            "where": [where[x] for x in range(1, n + 1)], "untrimmed_band": tuple(band)}
 
 
 def _check_file(path):
@@ -193,12 +195,16 @@ def _check_file(path):
     return path
 
 
-def sample_run(spec_dir, s):
-    """The run folder of sample s of the trim bench (signoff names it ..._sample_K)."""
-    found = sorted((Path(spec_dir) / "trim").glob(f"*_sample_{s}"))
-    if len(found) != 1:
-        raise gm.BadDataError(f"{spec_dir}/trim: {len(found)} run folders of sample {s}, expected 1")
-    return found[0]
+def sample_run(spec_dir, where):
+    """The trim bench's run folder of one sample, from where values.csv says it ran
+    (signoff names "tt temp=27 vdd=1.0 sample 3" tt_temp_27_vdd_1.0_sample_3); the
+    other runs at the same corner (other passives) are not it."""
+    if not re.fullmatch(r"[\w.=-]+(?: [\w.=-]+)* sample \d+", where):
+        raise gm.BadDataError(f"sample at {where!r}: not a run's place")
+    run = Path(spec_dir) / "trim" / re.sub(r"[ =]", "_", where)
+    if not run.is_dir():
+        raise gm.BadDataError(f"{run}: no run folder for {where!r}")
+    return run
 
 
 def read_sample_runs(spec_dir, samples):
@@ -209,7 +215,7 @@ def read_sample_runs(spec_dir, samples):
     err = samples["err_pct"]
     codes, untrimmed = [], []
     for s in range(1, err.size + 1):
-        f = figures(sample_run(spec_dir, s) / "command.log",
+        f = figures(sample_run(spec_dir, samples["where"][s - 1]) / "command.log",
                     ["code", "err_pct", "vref_untrimmed_mv"])
         agree(f["err_pct"], err[s - 1], 1e-6, f"sample {s}: err_pct")
         c = f["code"]

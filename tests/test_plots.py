@@ -310,6 +310,27 @@ def test_samples_missing_or_garbled_fail(tmp_path):
         plots.read_samples(tmp_path / "none.csv")
 
 
+def test_sample_runs_other_passives_ignored(tmp_path):
+    # the same corner's samples with other passives sit beside the row's run: not read
+    spec = mismatch_run(tmp_path)
+    for pas in ("bcs", "wcs"):
+        for k in range(1, 31):
+            run = spec / "trim" / f"tt_passives_{pas}_temp_27_vdd_1.0_sample_{k}"
+            run.mkdir()
+            (run / "command.log").write_text("code = 30\nvref_untrimmed_mv = 300.000\n"
+                                             "err_pct = 2.0000\n")
+    s = plots.read_samples(spec / "values.csv")
+    codes, un = plots.read_sample_runs(spec, s)
+    assert codes[0] == 11 and un[4] == pytest.approx(385.0)
+
+
+@pytest.mark.parametrize("where", ["tt temp=27 vdd=1.0", "../x sample 3", "tt temp=27 vdd=1.0 sample 99"])
+def test_sample_run_bad_place(tmp_path, where):
+    spec = mismatch_run(tmp_path)
+    with pytest.raises(gm.BadDataError):
+        plots.sample_run(spec, where)
+
+
 def test_sample_runs_foreign_fail(tmp_path):
     # a sample's log whose error is not values.csv's: another run's log
     spec = mismatch_run(tmp_path, log_err=(12, 0.2))
