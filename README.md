@@ -13,7 +13,7 @@ of V_GS. Copies of the two currents sum into a poly (rppd) output string with 32
 taps (5-bit trim on pins, about 4 mV a step, 400 mV near code 14), and a two-pole filter
 (MIM on the string's top, 3 MΩ of rppd before vref) keeps supply ripple off vref to 1 MHz.
 Supply 0.9 to 1.32 V, -40 to 125 °C, 2 pF load. It comes drawn whole, one macro of 255.2 x
-288.5 µm with its LEF abstract.
+293.0 µm with its LEF abstract.
 
 ```
       vdd ──────────────────────────────────────────────────────────────────
@@ -39,14 +39,14 @@ Every block is drawn, and the macro is one GDS with its pins and a LEF abstract.
 placed by layout/gotref.py (coordinates in µm from the macro's lower left corner):
 
 ```
- 0,288.5 ┌── vss ring: Metal4 sides, Metal5 sides, on a p+ substrate tie ── vref ▲ (x 201.7) ┐
+ 0,293.0 ┌── vss ring: Metal4 sides, Metal5 sides, on a p+ substrate tie ── vref ▲ (x 201.7) ┐
          │ ┌── vdd ring, inside ───────────────────────────────────────────────────────────┐ │
          │ │ trim (routed)    tap    rdac: 117 rppd segments,        startup: under its    │ │
  trim4 ──┼─┤ 44.0 x 44.0  ─► channel  32 switches, RF, CF         40 x 40 µm MIM           │ │
-  ..   ──┼─┤ at (7, 216.9)    (32     126.6 x 64.5 at (76.4, 216.9) 41.2 x 44.7 at         │ │
- trim0 ──┼─┤ (y 230.7-234.8)  jogs)                                 (207.0, 216.9)         │ │
+  ..   ──┼─┤ at (7, 219.8)    (32     126.6 x 66.2 at (76.4, 219.8) 41.2 x 44.7 at         │ │
+ trim0 ──┼─┤ (y 233.6-237.6)  jogs)                                 (207.0, 219.8)         │ │
          │ │ ════ Metal2 tracks, one a net: x ip ik c2 ib vg dp dn isense isum vss vdd ═══ │ │
- vdd  ───┼─┤ gotref_vcore: ptat, amp, mirror, ctat, 196.5 x 196.1 at (7, 7); its ports     │ │
+ vdd  ───┼─┤ gotref_vcore: ptat, amp, mirror, ctat, 196.5 x 199.0 at (7, 7); its ports     │ │
  (Metal4 │ │ rise on Metal3 columns from its channel to their tracks                       │ │
  stub)   │ └───────────────────────────────────────────────────────────────────────────────┘ │
       0,0 └────────────────────────────────────────────────────────────────────── 255.2,0 ───┘
@@ -75,19 +75,20 @@ trim4 trim3 trim2 trim1 trim0 vref`):
 
 | pin | use | layer | where on the edge |
 |---|---|---|---|
-| vdd | power | Metal4 stub, 1.0 µm wide; the inner ring (Metal4 2 µm across, Metal5 2 µm up) | west, y 153.7 to 154.7 µm; ring 3 µm inside the edge |
+| vdd | power | Metal4 stub, 1.0 µm wide; the inner ring (Metal4 2 µm across, Metal5 2 µm up) | west, y 156.0 to 157.0 µm; ring 3 µm inside the edge |
 | vss | ground | the outer ring, Metal4 2 µm across, Metal5 2 µm up | the whole edge, 0 to 2 µm inside |
-| trim4 .. trim0 | input | Metal3, 0.2 µm | west, trim4 at y 234.7 down to trim0 at 230.8, 0.96 µm apart |
+| trim4 .. trim0 | input | Metal3, 0.2 µm | west, trim4 at y 237.5 down to trim0 at 233.7, 0.96 µm apart |
 | vref | output | Metal3, 0.3 µm | top, x 201.7 to 202.0 µm |
 
 ![the macro](doc/gotref.png)
 
 ## Results
 
-Every figure below comes from one run of CI's command (`bash .ci/run` on a clean clone
-with an empty HOME, so `make test`: the tests, then `signoff run` on each configuration,
-then `make rules`) on 2026-12-26, 06:32 to 06:40 UTC, 8 min 12 s on 8 cores (its tables:
-build/signoff/NAME/spec/table.md and values.csv). Views: the core (gotref_vcore), the
+Every figure below comes from one `signoff run` of each configuration in the work tree on
+the sources of this revision, 2026-12-26, 18:59 to 19:23 UTC (run R; the same commands that
+CI's `make test` runs after the tests; its tables: build/signoff/NAME/spec/table.md and
+values.csv).
+Views: the core (gotref_vcore), the
 start-up and the output string **extracted** from their layouts (capacitance, parasitics
 "c"), the trim logic as the transistors of its **routed** netlist (the kit's standard
 cells' SPICE, its wiring not extracted); signoff calls such a run "on the schematic", since
@@ -104,20 +105,20 @@ the standard cells are not extracted. Corners: tt (tt, 1.0 V, 27 °C), slow (ss,
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| function_tt: trimmed error at 27 °C, 1.0 V (trim.err_pct) | ≤ 0.75 % | 0.330 % (code 15) | | | met |
-| function: trimmed error at each corner (trim.err_pct) | ≤ 0.75 % | 0.330 % (code 15) | 0.002 % (code 4) | 0.123 % (code 27) | met |
-| trimmed_accuracy: 30 mismatch samples, tt, every unit its own device (trim.err_pct) | ≤ 0.75 % | worst 0.459 % (sample 26, code 16; codes 13-19) | | | met |
-| untrimmed_spread (trim.vref_untrimmed_mv at code 14, stretch) | reported | mean 395.1 mV, ±3σ 376.7-413.4 mV (3σ 18.4 mV) beside the 124 mV range | | | reported |
-| tc: box method, trimmed at 27 °C (tc.tc_ppm) | ≤ 150 ppm/°C | 49.56 | 36.80 | 49.83 | met |
-| tc_stretch (tc.tc_ppm) | ≤ 80 ppm/°C | 49.56 | 36.80 | 49.83 | met (stretch) |
-| line, 0.9 to 1.32 V (line.line_pct_per_v) | ≤ 1.5 %/V | 0.170 | 0.139 | 0.002 | met |
-| psrr at 1 kHz, 2 pF (psrr.psrr_1k_db) | ≥ 35 dB | 61.4 | 72.2 | 68.7 | met |
-| startup, 10 µs / 1 ms ramps (startup.settle_us) | ≤ 200 µs | 77.5 / 0 | 112.8 / 0 | 42.7 / 0 | met |
-| phase_margin: the smallest of the amplifier, R2 and follower loops (loop.pm_deg) | ≥ 55° | 70.9 (amplifier) | 67.0 (R2) | 71.9 (amplifier) | met |
-| power at 1.0 V, 27 °C, the routed trim block included (power.power_uw) | ≤ 2.5 µW | 2.30 | | | met |
+| function_tt: trimmed error at 27 °C, 1.0 V (trim.err_pct) | ≤ 0.75 % | 0.458 % (code 14) | | | met |
+| function: trimmed error at each corner (trim.err_pct) | ≤ 0.75 % | 0.458 % (code 14) | 0.198 % (code 7) | 0.418 % (code 21) | met |
+| trimmed_accuracy: 30 mismatch samples, tt, every unit its own device (trim.err_pct) | ≤ 0.75 % | worst 0.496 % (sample 23, code 11; codes 11-16) | | | met |
+| untrimmed_spread (trim.vref_untrimmed_mv at code 14, stretch) | reported | mean 402.3 mV, ±3σ 387.3-417.2 mV (3σ 14.9 mV) beside the 124 mV range | | | reported |
+| tc: box method, trimmed at 27 °C (tc.tc_ppm) | ≤ 150 ppm/°C | 18.48 | 56.37 | 63.10 | met |
+| tc_stretch (tc.tc_ppm) | ≤ 80 ppm/°C | 18.48 | 56.37 | 63.10 | met (stretch) |
+| line, 0.9 to 1.32 V (line.line_pct_per_v) | ≤ 1.5 %/V | 0.173 | 0.240 | 0.146 | met |
+| psrr at 1 kHz, 2 pF (psrr.psrr_1k_db) | ≥ 35 dB | 60.5 | 54.0 | 58.9 | met |
+| startup, 10 µs / 1 ms ramps (startup.settle_us) | ≤ 200 µs | 79.9 / 0 | 115.4 / 0 | 47.2 / 0 | met |
+| phase_margin: the smallest of the amplifier, R2 and follower loops (loop.pm_deg) | ≥ 55° | 70.6 (amplifier) | 73.5 (amplifier) | 71.6 (amplifier) | met |
+| power at 1.0 V, 27 °C, the routed trim block included (power.power_uw) | ≤ 2.5 µW | 2.34 | | | met |
 | amp_input_range (icmr.margin_mv) | ≥ 0 mV | 83.9 | 86.3 | 70.5 | met |
-| branch_current, -40 to 125 °C, the sink MS read (branch.min_na) | ≥ 100 nA | 123.2 | 110.6 | 109.4 (MS) | met |
-| model_agreement: largest \|model - whole circuit\|, -40 to 125 °C, code 16 (model.err_mv) | ≤ 1 mV | 0.260 | 0.214 | 0.398 | met |
+| branch_current, -40 to 125 °C, the sink MS read (branch.min_na) | ≥ 100 nA | 123.2 | 110.6 | 136.2 (MS) | met |
+| model_agreement: largest \|model - whole circuit\|, -40 to 125 °C, code 16 (model.err_mv) | ≤ 1 mV | 0.436 | 0.368 | 0.561 | met |
 | logic_bench: failures of RTL, Yosys's netlist and the routed netlist around the model (logic.failures) | 0 | 0 (of 96; no analog corner) | | | met |
 | logic_reset: unknown taps after power-up with the pins driven (logic.unknown_outputs) | 0 | 0 (of 1024; no analog corner) | | | met |
 | logic_route: violations after detailed routing, stock flow (flow.route_violations) | 0 | 0 | | | met |
@@ -127,102 +128,97 @@ The project's own rows (signoff/gotref.toml), same run:
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| startup_rearm_short: power-up after 20 µs off, 10 µs / 1 ms | ≤ 200 µs | 44.4 / 0 | 49.4 / 0 | 40.7 / 0 | met |
-| startup_rearm_long: power-up after 2 ms off, 10 µs / 1 ms | ≤ 200 µs | 54.9 / 0 | 62.8 / 0 | 42.7 / 0 | met |
-| startup_final: first power-up's final Vref at the best code | 397-403 mV | 400.8 | 399.5 | 400.0 | met |
-| startup_zero: from the zero state, supply up (design review R14) | ≤ 200 µs | 134.8 | 193.3 | 74.4 | met, 6.7 µs to spare at slow (design note "The zero state's .ic was not held under KLU") |
-| copy_isp, copy_isc: the copies into the string at their own ports | ≥ 100 nA | 123.3, 252.4 | 110.7, 281.9 | 138.7, 229.7 | met |
-| loop_r2, loop_fvf: the local loops of ctat | ≥ 55° | 72.1, 97.8 | 67.0, 106.5 | 80.4, 103.5 | met |
-| trim_code_crossings: best code at 27 °C, 1.0 V, passives bcs / wcs (design review R13) | 2..29 | | 2 / 4 | 26 / 29 | met |
-| trimmed_accuracy_slow / _fast: 30 mismatch samples at ss and ff process, each with its passives, 27 °C, 1.0 V (design review R22) | ≤ 0.75 % | | worst 0.524 % (sample 12, code 7; codes 2-7) | worst 0.445 % (sample 21, code 26; codes 24-31) | met |
-| untrimmed_spread_process: the same samples before trim, code 14 (stretch) | reported | | mean 443.3 mV, ±3σ 423.9-462.8 (3σ 19.4) | mean 355.0 mV, ±3σ 337.4-372.6 (3σ 17.6) | reported |
-| psrr_wideband: least PSRR from 1 kHz to 1 MHz, 2 pF (design review R21) | ≥ 30 dB | 34.2 | 34.9 | 34.3 | met |
+| startup_rearm_short: power-up after 20 µs off, 10 µs / 1 ms | ≤ 200 µs | 46.2 / 0 | 51.6 / 0 | 46.7 / 0 | met |
+| startup_rearm_long: power-up after 2 ms off, 10 µs / 1 ms | ≤ 200 µs | 60.5 / 0 | 65.1 / 0 | 47.2 / 0 | met |
+| startup_final: first power-up's final Vref at the best code | 397-403 mV | 401.3 | 400.2 | 401.1 | met |
+| startup_zero: from the zero state, supply up (design review R14) | ≤ 200 µs | 137.6 | 194.2 | 81.5 | met, 5.8 µs to spare at slow (design note "The zero state's .ic was not held under KLU") |
+| copy_isp, copy_isc: the copies into the string at their own ports | ≥ 100 nA | 143.4, 185.7 | 128.9, 194.6 | 160.8, 177.2 | met |
+| loop_r2, loop_fvf: the local loops of ctat | ≥ 55° | 81.9, 90.2 | 77.7, 92.7 | 89.8, 98.1 | met |
+| trim_code_crossings: best code at 27 °C, 1.0 V, passives bcs / wcs (design review R13) | 2..29 | | 4 / 7 | 21 / 25 | met |
+| trimmed_accuracy_slow / _fast: 30 mismatch samples at ss and ff process, each with its passives, 27 °C, 1.0 V (design review R22) | ≤ 0.75 % | | worst 0.516 % (sample 19, code 7; codes 5-9) | worst 0.457 % (sample 4, code 20; codes 18-24) | met |
+| untrimmed_spread_process: the same samples before trim, code 14 (stretch) | reported | | mean 430.8 mV, ±3σ 415.6-445.9 (3σ 15.2) | mean 375.5 mV, ±3σ 360.9-390.2 (3σ 14.7) | reported |
+| trimmed_accuracy_crossings: the same run at ss and ff each with bcs and with wcs passives (Gotref specification, §3, §12) | ≤ 0.75 % | | worst 0.549 % (bcs, sample 28, code 4); wcs as above | worst 0.477 % (wcs, sample 23, code 22); bcs as above | met |
+| trim_reach_foot / trim_reach_top: the code-14 Vref's mean ∓ 3σ inside what codes 31 and 0 bring within 0.75 % (339.3 and 468.6 mV), as σ/mean of the room (trim.reach_foot_mv, trim.reach_top_mv) | ≤ 1/3 (0.3333) | | foot 0.047 / 0.056, top 0.222 / 0.133 (bcs / wcs) | foot 0.136 / 0.227, top 0.053 / 0.046 (bcs / wcs) | met |
+| psrr_wideband: least PSRR from 1 kHz to 1 MHz, 2 pF (design review R21) | ≥ 30 dB | 34.6 | 35.3 | 34.4 | met |
 | startup_once_up: the start-up's supply pin plus its sense copy once up, -40 to 125 °C (design review R17) | ≤ 20 nA | 50.4 | 29.3 | 161.5 | **unmet**, on signoff/pending after three recorded attempts |
-| model_builtin: the model with its built-in values and no parameter file against the whole circuit, -40 to 125 °C, code 16, 1.0 V (model.builtin_err_mv) | ≤ 1 mV | 0.260 | | | met |
+| model_builtin: the model with its built-in values and no parameter file against the whole circuit, -40 to 125 °C, code 16, 1.0 V (model.builtin_err_mv) | ≤ 1 mV | 0.436 | | | met |
 | model_builtin_current: the built-in values against a fresh run of the model bench at tt, the same sweep (model.builtin_drift_mv) | ≤ 0.01 mV | 0 | | | met |
-
-The two model_builtin rows came after that run: their figures are from CI's run of
-2026-12-26 15:49 to 16:01 UTC (`bash .ci/run` on a clean clone, the same views), which gave
-every other figure of these tables as above.
 
 The drawn blocks, each on its own (same run):
 
 | block | drawn by | size | DRC, LVS | its row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
-| gotref (the macro) | layout/gotref.py | 255.2 x 288.5 µm, 73,616 µm² (row area ≤ 80,000) | 0 errors, match | macro_trimmed: the extracted macro trimmed through its pins to the tap nearest 400 mV, at the corner's supply and temperature, ≤ 0.75 % | 0.330 % (code 15) | 0.002 % (code 4) | 0.124 % (code 27) |
-| gotref_vcore | layout/gotref_vcore.py | 196.5 x 196.1 µm, 38,539 µm² (≤ 40,000) | 0 errors, match | core_branch: least feed at the core's own ports, ≥ 100 nA | 155.8 nA | 110.6 nA | 149.8 nA |
+| gotref (the macro) | layout/gotref.py | 255.2 x 293.7 µm, 74,957 µm² (row area ≤ 80,000) | 0 errors, match | macro_trimmed: the extracted macro trimmed through its pins to the tap nearest 400 mV, at the corner's supply and temperature, ≤ 0.75 % | 0.458 % (code 14) | 0.198 % (code 7) | 0.418 % (code 21) |
+| gotref_vcore | layout/gotref_vcore.py | 196.5 x 199.7 µm, 39,247 µm² (≤ 40,000) | 0 errors, match | core_branch: least feed at the core's own ports, ≥ 100 nA | 155.8 nA | 110.6 nA | 160.3 nA |
 | gotref_startup | layout/gotref_startup.py | 41.2 x 44.7 µm | 0 errors, match | sense_load: what the block sinks from its sense node once up, -40 to 125 °C, ≤ 100 nA | 45.0 nA | 28.4 nA | 85.1 nA |
-| gotref_rdac | layout/gotref_rdac.py | 126.6 x 64.5 µm, 8,171 µm² | 0 errors, match | tap_step: largest tap step error against the mean step, 30 mismatch samples at tt, ≤ 0.5 LSB | worst 0.024 LSB | | |
+| gotref_rdac | layout/gotref_rdac.py | 126.6 x 66.2 µm, 8,380 µm² | 0 errors, match | tap_step: largest tap step error against the mean step, 30 mismatch samples at tt, ≤ 0.5 LSB | worst 0.025 LSB | | |
 | gotref_trim | the stock flow (flow/gotref_trim_flow.sh) | 44.0 x 44.0 µm | the flow's own checks; compared within the macro's LVS | (the logic and flow rows above) | | | |
 
-The untrimmed 3σ beside the 124 mV range (tap 0 to tap 31 is 31 steps of about 4 mV): at tt
-the 30 samples' Vref at code 14 spreads 376.7 to 413.4 mV (mean 395.1, 3σ 18.4 mV); at ss and
-ff process, with their passives, 423.9 to 462.8 mV at ss (3σ 19.4) and 337.4 to 372.6 mV at ff
-(3σ 17.6). The process moves the whole spread by about ±45 mV (MN_C's threshold over its
-extrapolated V_GS: design note "The trim budget: process and mismatch against the 124 mV
-range"), and 3σ of mismatch takes 17 to 20 mV more on each side; the string is scaled so
-that the codes of the process and passive crossings sit at 2 and 29, and every sample of the
-three processes trims into 0.75 % (codes 13-19 at tt, 2-7 at ss, 24-31 at ff, two ff samples
-at code 31). The reach: a sample trims into 0.75 % if its Vref at code 14 lies between 339.3
-mV (code 31) and 468.6 mV (code 0); the ss band's top keeps 5.8 mV of that, the ff band's
-foot falls 1.9 mV short of it, so a 3σ sample at ff would not trim in; moving the string's
-scale to cover it would push the ss/bcs crossing to code 1 (design review R13's row).
+The untrimmed spread beside the 124 mV range (tap 0 to tap 31 is 31 steps of about 4 mV):
+the taps are fixed ratios of tap 14, so a sample trims into 0.75 % only if its Vref at code
+14 lies between 339.3 mV (code 31 lifts it to 397.0 mV) and 468.6 mV (code 0 brings it to
+403.0 mV). At tt the 30 samples' Vref at code 14 spans 387.3 to 417.2 mV as mean ± 3σ
+(mean 402.3, 3σ 14.9 mV). Process and passives move the mean from 361.1 mV (ff with wcs
+passives) to 446.1 mV (ss with bcs), most of it MN_C's threshold against its V_GS
+extrapolated to 0 K (eight units of 2u/8u, whose threshold moves by +8.1 / -7.8 % of that
+at ss / ff: design note "The trim's reach missed the process crossings"), and mismatch
+adds about 15 mV of 3σ on each side. Mean ± 3σ at the four process and passive crossings:
+431.1-461.1 mV at ss with bcs, 415.6-445.9 at ss with wcs, 360.9-390.2 at ff with bcs,
+346.4-375.9 at ff with wcs. The ff/wcs band's foot keeps 6.9 mV above the reach's foot
+(trim_reach_foot 0.227) and the ss/bcs band's top 7.5 mV below its top (trim_reach_top
+0.222); every one of the 120 samples there trims into 0.75 % (codes 2-6 at ss with bcs,
+5-9 with wcs, 18-24 at ff with bcs, 22-28 with wcs; 11-16 at tt).
 
 The six planted faults (Gotref specification, §11; patches in tests/faults/, each planted
-by signoff in a copy of the project), same run, each caught (model_builtin_hand_edit came
-after it: its figure is from CI's run of 15:49 to 16:01 the same day, which caught the
-other three of signoff/gotref.toml with the figures below):
+by signoff in a copy of the project), same run, each caught:
 
 | fault | the slip | caught by |
 |---|---|---|
-| tap_bus_one_up | the trim decoder's outputs wired one tap up at the top level (spice/gotref.spice), which no block simulation sees | model_agreement: 3.68 to 4.52 mV at the three corners (limit 1 mV) |
-| startup_pulldown_open | the start-up's pull-down MS left unconnected, planted in the start-up's instance in spice/gotref_core.spice (the netlist that the benches simulate; the start-up's own is its extraction) | startup_zero: 600 µs, the record's length, at tt and slow (the core never starts); at fast it still starts from its own leakage, 97.5 µs |
+| tap_bus_one_up | the trim decoder's outputs wired one tap up at the top level (spice/gotref.spice), which no block simulation sees | model_agreement: 3.94 to 4.42 mV at the three corners (limit 1 mV) |
+| startup_pulldown_open | the start-up's pull-down MS left unconnected, planted in the start-up's instance in spice/gotref_core.spice (the netlist that the benches simulate; the start-up's own is its extraction) | startup_zero: 600 µs, the record's length, at tt and slow (the core never starts); at fast it still starts from its own leakage, 104.9 µs |
 | trim_off_by_one | the decoder selects tap k+1 for code k (rtl/gotref_trim.sv) | logic_bench: 96 failures (RTL, Yosys's netlist and the routed netlist) |
 | layout_mp2_drain_on_dp | the core's layout script draws one of MP2's eight units with its drain on dp (layout/gotref_vcore.py) | LVS of gotref_vcore (signoff/gotref_vcore.toml) |
 | macro_taps_crossed | the macro's layout script joins the trim block's tap9 to the string's tap10 switch and tap10 to tap9 (layout/gotref.py) | LVS of the macro (signoff/gotref_macro.toml) |
-| model_builtin_hand_edit | one of the model's built-in values edited by hand: vdd_par 0.9 V where the bench's file at tt says 1.0 V (model/gotref_model.sv) | model_builtin_current: 0.066 mV at tt (limit 0.01 mV; model_builtin alone would pass it: 0.304 mV in `signoff sim` of the model bench at tt with the patch applied by hand) |
+| model_builtin_hand_edit | one of the model's built-in values edited by hand: vdd_par 0.9 V where the bench's file at tt says 1.0 V (model/gotref_model.sv) | model_builtin_current: 0.079 mV at tt (limit 0.01 mV; model_builtin alone would pass it: 0.456 mV in `signoff sim` of the model bench at tt with the patch applied by hand to a copy, 2026-12-26 19:26) |
 
 The specification's rules of our own (§13), measured on the macro's GDS by
-layout/wide_spacing.py and judged by `make rules` (same run): space beside wide Metal1 0.85
+layout/wide_spacing.py and judged by `make rules` (2026-12-26 19:43, on the same GDS): space beside wide Metal1 0.85
 µm (≥ 0.22), wide Metal3 1.00 µm, wide Metal4 0.60 µm and wide Metal5 0.60 µm (≥ 0.24), Metal5
-past 10 µm 2.00 µm (≥ 0.6), LU.b 6.28 µm (≤ 20); no wide Metal2 and no TopMetal2. signoff
+past 10 µm 2.00 µm (≥ 0.6), LU.b 6.41 µm (≤ 20); no wide Metal2 and no TopMetal2. signoff
 can't hold these as rows (a command bench's figures must come from a simulation), so they
 stand on signoff/pending with a 'tool:' reason under gotref_macro, and `make rules` holds
 them in CI.
 
 The crossings of the specification (§12), one run of `make crossings` on 2026-12-26
-(doc/crossings.md, written 06:30, the same views as above; every block's shortest bench at
-the eight crossings, `signoff sim -j 2`): every row met there but two, and the tc stretch,
-all on signoff/pending under gotref_crossings (and startup_once_up, as at the corners). The
-sink MS carries 82.6 nA at ff with wcs passives (both temperatures; the CTAT current falls
-with the high resistors), and at ss, -40 °C, 0.9 V with bcs passives the follower loop of
-ctat has its gain below 1 already at the lowest frequency, so the loop bench finds no
-crossing there (the amplifier and R2 loops keep 65.7° and 64.1°). tc at the crossings: 36.8
-ppm/°C at ss with wcs, 36.4 at ss with bcs, 45.6 and 49.8 at ff with bcs, 80.8 and 85.2 at ff
-with wcs, all within the 150 row; the two ff/wcs figures pass the 80 stretch (72.1 and 76.6
-with the string's base in one piece: design note "The drawn string's contact heads tilted
-Vref(T)"). The least margins: the amplifier loop 64.1° (ff, -40 °C, 1.32 V, bcs), the R2
-loop 64.1° (ss, -40 °C, 0.9 V, bcs), the input range 57.3 mV (ff, -40 °C, 1.32 V, bcs); the
-slowest start-up from the zero state 193.3 µs (ss, -40 °C, 0.9 V, wcs: the slow corner);
-trim codes 2 to 29.
+(doc/crossings.md, written 19:39, run T, the same views as above; every block's shortest
+bench at the eight crossings, `signoff sim -j 2`): every row met there but one, on
+signoff/pending under gotref_crossings (and startup_once_up, as at the corners). The sink
+MS carries 95.2 nA at ff with wcs passives (both temperatures; the CTAT current falls with
+the high resistors). The follower loop of ctat now crosses everywhere, 88.9° at the least
+(ff, -40 °C, 1.32 V, wcs), and tc at the crossings is 56.4 ppm/°C at ss with wcs, 38.3 at ss
+with bcs, 63.9 and 63.1 at ff with bcs, 58.2 and 66.1 at ff with wcs (0.9 and 1.32 V), all
+within the 80 stretch. The least margins: the amplifier loop 63.9° (ff, -40 °C, 1.32 V,
+bcs), the R2 loop 74.9° (ss, -40 °C, 0.9 V, bcs), the input range 57.3 mV (ff, -40 °C,
+1.32 V, bcs); the slowest start-up from the zero state 195.8 µs (ss, 125 °C, 0.9 V, wcs);
+trim codes 4 to 25.
 
 Vref(T) at the three corners, trimmed at 27 °C, from the tc bench on the drawn blocks
 (doc/vref_tt.png, drawn by benches/tc_plot.py from the tc_curve.csv files of `make
-tc-plot`, 2026-12-26 06:14, which runs the same bench at the three corners and gave the
-figures of the CI run). Every corner is a bow, tilted: it peaks near 5 °C at tt, 20 °C at
-slow and 35 °C at fast and falls further hot than cold, 2.4 to 3.3 mV from top to bottom.
-The tilt is the drawn string's contact heads (below); the fast corner's old hot upturn,
-the amplifier's offset, stays mended (design note "The amplifier's offset grew when hot
-and turned the fast curve up"). tt and slow turn up by 0.2 to 0.3 mV above 115 °C, a leak
-that grows with temperature, not traced yet. What is left is a bow, not the S-shape of a
-fully corrected reference. The curvature term works and has the right sign (without it
-the cold end is 0.7 to 1.7 mV lower at every corner: design note "The curvature copy did
-no useful work", with both curves), but its size is short of the bow. Six attempts to
-enlarge it are in the design note "Vref(T) is a bow, not an S": each corner alone can be
-given an S, but a larger correction takes CTAT slope, and a weak-inversion V_GS spreads
-with its threshold and its bias current in value, not in slope, so one set of weights and
-one trim tilt the other corners by more than the bow they remove (scratch sweeps of the
-schematic).
+tc-plot`, 2026-12-26 19:26, run S, which runs the same bench at the three corners and gave
+the figures of run R). tt is a bow that peaks near 30 °C (1.22 mV from top to bottom);
+slow stays within 0.5 mV to about 15 °C and then falls 3.2 mV to 110 °C; fast rises 4.2 mV
+from -40 to 70 °C and falls 0.7 mV from there. The slow and fast curves are tilted opposite ways:
+MN_C's slope moves with process (its V_GS against tt: 2 % steeper at ss, 5 % shallower at
+ff, scratch dc sweeps of one unit), and one set of weights shares the two tilts out. tt
+and slow turn up by 0.6 and 0.5 mV above 110 °C, a leak that grows with temperature, not
+traced yet. What is left is not the S-shape of a fully corrected reference. The curvature
+term works and has the right sign (without it the cold end was 0.7 to 1.7 mV lower at every
+corner on an earlier circuit: design note "The curvature copy did no useful work"), but
+its size is short of the bow. Six attempts to enlarge it are in the design note "Vref(T)
+is a bow, not an S": each corner alone can be given an S, but a larger correction takes
+CTAT slope, and a weak-inversion V_GS spreads with its threshold and its bias current in
+value, not in slope, so one set of weights and one trim tilt the other corners by more
+than the bow they remove (scratch sweeps of the schematic).
 
 ![Vref(T) at tt, slow and fast](doc/vref_tt.png)
 
@@ -240,14 +236,13 @@ and CF over the string's west end.
 ![gotref_startup layout](doc/gotref_startup.png) ![gotref_rdac layout](doc/gotref_rdac.png)
 
 Drawing the string from its unit cost TC: every segment has a pair of contact heads whose
-TC is negative, so the string's TC fell from about 167 to 152 ppm/K (the schematic string,
-estimated from the kit's rppd model: body and heads) and tc rose from 39.5 /
-27.9 / 41.6 ppm/°C (RB in one piece, the run of 03:28 the same day) to 49.6 / 36.8 / 49.8 at
-tt / slow / fast, within the row (150) and the stretch (80) but past the 45 aimed at for
-fast (design note "The drawn string's contact heads tilted Vref(T)"; the core's balance
-is to be retuned for it).
+TC is negative, which lowers the string's TC and tilts Vref(T) (design note "The drawn
+string's contact heads tilted Vref(T)"). The weights were refitted on the drawn string with
+MN_C at 2u/8u: tc 18.5 / 56.4 / 63.1 ppm/°C at tt / slow / fast (run R), within the row
+(150) and the stretch (80); the slow curve falls and the fast one rises with temperature,
+opposite tilts that one set of weights shares out between them.
 
-The supply current at tt, 27 °C is 2.30 µA (power bench, the routed trim block included),
+The supply current at tt, 27 °C is 2.34 µA (power bench, the routed trim block included),
 above the specification's "about 1.2 µA": every branch carries 100 nA or more at every
 corner, the CTAT-fed branches fall by about a third when fast and hot, and the c2 copy
 carries 1.5 units so that the sink MS keeps 100 nA (design review R23). Once up, the
@@ -275,7 +270,7 @@ that a chip's simulation at typical that passes no file gets the model_builtin r
 agreement; model_builtin_current fails once the block and a fresh run of the bench differ.
 
 The datasheet is doc/datasheet.md, with its curves drawn by `make plots` on the macro as
-drawn (2026-12-26, 06:14 to 06:27 UTC): Vref(T), line, PSRR, start-up, trim over mismatch and
+drawn (2026-12-26, 19:26 to 19:57 UTC, run S): Vref(T), line, PSRR, start-up, trim over mismatch and
 noise; the few figures of scratch runs on an earlier circuit are marked there.
 
 ## Commands

@@ -43,8 +43,9 @@ was drawn: the core, the start-up and the string extracted, the trim logic route
 | R20 | drawing the start-up disarms its planted fault | the start-up is drawn (layout/gotref_startup.py) and every bench simulates its extraction; startup_pulldown_open now patches the start-up's instance in spice/gotref_core.spice, the netlist above the extraction that every bench simulates, leaving the start-up's pull-down on a net of its own | CI run of 2026-12-26 06:32-06:40: caught by startup_zero, 600 µs (the record's length) at tt and slow; at fast the core still starts from its own leakage, 97.5 µs | answered |
 | R21 | supply rejection collapses above 10 kHz | path found by probing (design note "PSRR above 10 kHz: the gate lines leave vdd"): the copies' V_SG error, as the vg and vgc masters take their currents from the amplifier and R2 loops, not a capacitance (drain junctions, wiring, the tap switch's gate: 0.1-0.2 dB each); mended at the output: CF (MIM 20 x 20 µm) on isum and RF (3 MΩ of rppd) before vref, a two-pole filter into the 2 pF | psrr bench, new figure psrr_min_db (1 kHz to 1 MHz): 34.4 / 35.1 / 34.7 dB (was 16.7 / 17.8 / 18.2); at 1 kHz 61.3 / 72.0 / 68.5 dB; output resistance about 3.9 MΩ (estimated: the previous 0.88 MΩ plus RF; not measured) | answered at the output; the gate lines' ripple inside the core is left (design note) |
 | R22 | the trim range does not cover 3σ plus process | budget first (design note "The trim budget: process and mismatch against the 124 mV range"): the PTAT pair's and the copies' source-side devices 8u/4u (four times the area), the amplifier's load pair 1u/16u; the process part (the threshold of MN_C over its extrapolated V_GS) tried with a longer MN_C and not kept (TC 104 ppm/°C at slow) | rows of our own trimmed_accuracy_slow / _fast, 30 samples each: worst 0.523 / 0.444 % (codes 2-7 / 24-31); at tt 0.489 % (codes 13-19); untrimmed 3σ 18.4 / 19.5 / 17.6 mV (tt / slow / fast; was 29.4 at tt); the output string scaled by 0.99 so that the crossings' codes stay inside 2..29 (2 at ss, bcs; 29 at ff, wcs) | partly: every sample of the three processes trims into 0.75 %, and the 3σ band at ss fits the range (5.7 mV to spare), but at ff its foot (336.4 mV at code 14) falls 2.9 mV short of what code 31 reaches (with every block drawn, CI run of 2026-12-26 06:32: worst 0.524 / 0.445 %, the ff foot at 337.4 mV, 1.9 mV short); the process spread (about ±45 mV) is the threshold's and stays |
-| R23 | the sink MS under 100 nA, and unread | MS's source on a port of its own (ms_s) with an ammeter in the branch bench, in min_na; the c2 copy 1.5 units into twelve MN_C2 units, so MS takes half an I_C more; MS stays 0.5u/16u (at 2u/16u MN_C2 ran at four V_T of V_DS when fast and hot and the fast curve fell 3.7 mV above 95 °C) | branch bench ms_na 157.5 / 205.0 / 109.4 nA (tt / slow / fast), min_na 123.2 / 110.6 / 109.4 nA; branches still read only as differences or halves: RDA (a difference by design), RDB (about 105 nA at slow, from node voltages), the PTAT pair's and the tail's halves; at the ff/wcs crossings MS carries 82.6 nA (`make crossings`, on signoff/pending) | answered at the corners; the ff/wcs crossings listed |
+| R23 | the sink MS under 100 nA, and unread | MS's source on a port of its own (ms_s) with an ammeter in the branch bench, in min_na; the c2 copy 1.5 units into twelve MN_C2 units, so MS takes half an I_C more; MS stayed 0.5u/16u, 1u/16u now (at 2u/16u MN_C2 ran at four V_T of V_DS when fast and hot and the fast curve fell 3.7 mV above 95 °C) | branch bench ms_na 157.5 / 205.0 / 109.4 nA (tt / slow / fast), min_na 123.2 / 110.6 / 109.4 nA; branches still read only as differences or halves: RDA (a difference by design), RDB (about 105 nA at slow, from node voltages), the PTAT pair's and the tail's halves; at the ff/wcs crossings MS carries 82.6 nA (`make crossings`, on signoff/pending) | answered at the corners; the ff/wcs crossings listed |
 | own | the model's built-in values were stale: 1.38 mV off at tt | written from the model bench's tt file by model/defaults.py | model_builtin 0.260 mV, model_builtin_current 0 mV (signoff sim, 15:47) | answered (design note "The model's built-in values were stale") |
+| own | trim reach missed ff/wcs, ss/bcs with 3σ | MN_C 2u/8u (threshold moves least for its V_G0), MS 1u/16u | 6.9, 7.5 mV inside; 120 samples within 0.75 % (signoff run, 18:59) | answered (design note "The trim's reach missed the process crossings") |
 
 ## Review of the macro drawn whole and its plan (R24-R35)
 
@@ -79,7 +80,7 @@ made there first; these were made in the design and are listed here for it:
   and MN_C2 (twelve units at 1.5 I_C), MN_C's source sits on a divider of r, a sink MS
   replaces R3 and its loop.
 - gotref_mirror ports: `vdd vss vg vgc ip ik c2 ib isense isp isc x`; no vgn line, no r or
-  icv copy; isp one unit of vg, isc 1.57 units of vgc, the c2 copy 1.5 units; the source-side
+  icv copy; isp 1.17 units of vg, isc 1.12 units of vgc, the c2 copy 1.5 units; the source-side
   device of each copy (and of the PTAT pair and the vg master) 8u/4u, four times the plan's
   unit (R22).
 - gotref_rdac ports: `vdd vss isum tap0 .. tap31 vref`; 400 mV at code 14 (taps 344-468 mV);
