@@ -13,7 +13,7 @@ of V_GS. Copies of the two currents sum into a poly (rppd) output string with 32
 taps (5-bit trim on pins, about 4 mV a step, 400 mV near code 14), and a two-pole filter
 (MIM on the string's top, 3 MΩ of rppd before vref) keeps supply ripple off vref to 1 MHz.
 Supply 0.9 to 1.32 V, -40 to 125 °C, 2 pF load. It comes drawn whole, one macro of 255.2 x
-293.0 µm with its LEF abstract.
+293.7 µm with its LEF abstract.
 
 ```
       vdd ──────────────────────────────────────────────────────────────────
@@ -39,14 +39,14 @@ Every block is drawn, and the macro is one GDS with its pins and a LEF abstract.
 placed by layout/gotref.py (coordinates in µm from the macro's lower left corner):
 
 ```
- 0,293.0 ┌── vss ring: Metal4 sides, Metal5 sides, on a p+ substrate tie ── vref ▲ (x 201.7) ┐
+ 0,293.7 ┌── vss ring: Metal4 sides, Metal5 sides, on a p+ substrate tie ── vref ▲ (x 201.7) ┐
          │ ┌── vdd ring, inside ───────────────────────────────────────────────────────────┐ │
          │ │ trim (routed)    tap    rdac: 117 rppd segments,        startup: under its    │ │
  trim4 ──┼─┤ 44.0 x 44.0  ─► channel  32 switches, RF, CF         40 x 40 µm MIM           │ │
-  ..   ──┼─┤ at (7, 219.8)    (32     126.6 x 66.2 at (76.4, 219.8) 41.2 x 44.7 at         │ │
- trim0 ──┼─┤ (y 233.6-237.6)  jogs)                                 (207.0, 219.8)         │ │
+  ..   ──┼─┤ at (7, 220.5)    (32     126.6 x 66.2 at (76.4, 220.5) 41.2 x 44.7 at         │ │
+ trim0 ──┼─┤ (y 234.4-238.4)  jogs)                                 (207.0, 220.5)         │ │
          │ │ ════ Metal2 tracks, one a net: x ip ik c2 ib vg dp dn isense isum vss vdd ═══ │ │
- vdd  ───┼─┤ gotref_vcore: ptat, amp, mirror, ctat, 196.5 x 199.0 at (7, 7); its ports     │ │
+ vdd  ───┼─┤ gotref_vcore: ptat, amp, mirror, ctat, 196.5 x 199.7 at (7, 7); its ports     │ │
  (Metal4 │ │ rise on Metal3 columns from its channel to their tracks                       │ │
  stub)   │ └───────────────────────────────────────────────────────────────────────────────┘ │
       0,0 └────────────────────────────────────────────────────────────────────── 255.2,0 ───┘
@@ -75,9 +75,9 @@ trim4 trim3 trim2 trim1 trim0 vref`):
 
 | pin | use | layer | where on the edge |
 |---|---|---|---|
-| vdd | power | Metal4 stub, 1.0 µm wide; the inner ring (Metal4 2 µm across, Metal5 2 µm up) | west, y 156.0 to 157.0 µm; ring 3 µm inside the edge |
+| vdd | power | Metal4 stub, 1.0 µm wide; the inner ring (Metal4 2 µm across, Metal5 2 µm up) | west, y 156.4 to 157.4 µm; ring 3 µm inside the edge |
 | vss | ground | the outer ring, Metal4 2 µm across, Metal5 2 µm up | the whole edge, 0 to 2 µm inside |
-| trim4 .. trim0 | input | Metal3, 0.2 µm | west, trim4 at y 237.5 down to trim0 at 233.7, 0.96 µm apart |
+| trim4 .. trim0 | input | Metal3, 0.2 µm | west, trim4 at y 238.3 down to trim0 at 234.4, 0.96 µm apart |
 | vref | output | Metal3, 0.3 µm | top, x 201.7 to 202.0 µm |
 
 ![the macro](doc/gotref.png)

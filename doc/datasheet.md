@@ -58,9 +58,9 @@ architecture, §5), class BLOCK, origin 0 0.
 
 | pin | direction | layer and place on the edge | function |
 |---|---|---|---|
-| vdd | supply | the inner ring (Metal4 sides 2 µm wide along the bottom and top, Metal5 sides 2 µm wide up the west and east, from 3 µm inside the edge); on the edge a Metal4 stub, 1.0 µm, west side, y 156.0 to 157.0 | 0.9 to 1.32 V; the core, the start-up, the string's switches and the trim decoder all run from it |
+| vdd | supply | the inner ring (Metal4 sides 2 µm wide along the bottom and top, Metal5 sides 2 µm wide up the west and east, from 3 µm inside the edge); on the edge a Metal4 stub, 1.0 µm, west side, y 156.4 to 157.4 | 0.9 to 1.32 V; the core, the start-up, the string's switches and the trim decoder all run from it |
 | vss | ground | the outer ring (Metal4 along the bottom and top, Metal5 up the west and east, 2 µm wide, on the edge), over a p+ substrate tie | ground of every block; substrate |
-| trim4 .. trim0 | input, static CMOS | Metal3, 0.2 µm wide, west edge: trim4 at y 237.54, trim3 236.58, trim2 235.62, trim1 234.66, trim0 233.70 (0.96 µm apart) | the trim code, trim4 the most significant bit; inputs of the kit's standard cells (sg13g2 stdcell) powered from vdd and vss. Code k connects tap k to vref; 400 mV sits near code 14 at tt, 27 °C |
+| trim4 .. trim0 | input, static CMOS | Metal3, 0.2 µm wide, west edge: trim4 at y 238.29, trim3 237.33, trim2 236.37, trim1 235.41, trim0 234.45 (0.96 µm apart) | the trim code, trim4 the most significant bit; inputs of the kit's standard cells (sg13g2 stdcell) powered from vdd and vss. Code k connects tap k to vref; 400 mV sits near code 14 at tt, 27 °C |
 | vref | output, high impedance | Metal3, 0.3 µm wide, top edge, x 201.7 to 202.0 | 400 mV after trim; a tap of the rppd string behind one NMOS switch and the filter's 3 MΩ (RF): drives a capacitive load (2 pF, the monitor's comparator), no DC load (section 10) |
 
 Inside the rings, the core (gotref_vcore, 196.5 x 199.7 µm) sits at the bottom left, a
