@@ -87,7 +87,9 @@ trim4 trim3 trim2 trim1 trim0 vref`):
 Every figure below comes from one `signoff run` of each configuration in the work tree on
 the sources of this revision, 2026-12-26, 18:59 to 19:23 UTC (run R; the same commands that
 CI's `make test` runs after the tests; its tables: build/signoff/NAME/spec/table.md and
-values.csv).
+values.csv). CI's own run on a clean clone of commit 08dc523 (`bash .ci/run` with an empty
+HOME, 19:59 to 20:18 UTC, 19 min 34 s on 8 cores) gave the same verdicts, 320 tests passed,
+and each configuration's values.csv equal to run R's.
 Views: the core (gotref_vcore), the
 start-up and the output string **extracted** from their layouts (capacitance, parasitics
 "c"), the trim logic as the transistors of its **routed** netlist (the kit's standard
