@@ -20,8 +20,8 @@
 //                                                   MN_C2 (12) at 1.5*I_C
 //   V(rt)    = k_rt*r + I_P*(RDA||RDB)              MN_C's source; k_rt = RDB/(RDA+RDB) = 3/4
 //   I_C      = (V_GS + V(rt))/R2                    with r: fixed-point iteration
-//   i_fix    = w_P*I_P + w_C*I_C                    the copies isp (drawn as 1 unit of I_P)
-//                                                   and isc (1.57 units of I_C), outputs at
+//   i_fix    = w_P*I_P + w_C*I_C                    the copies isp (drawn as 1.17 units of
+//                                                   I_P) and isc (1.12 units of I_C), outputs at
 //                                                   v_fix; w_P, w_C as simulated
 //   g_out    = w_P*I_P*lam_p + w_C*I_C*lam_c        their output conductance
 //   V_top    = R_s*(i_fix - g_out*v_fix)/(1 - R_s*g_out)    the string's top
